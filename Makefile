@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/akeleakscreen.toml
+XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
+
+CORNER ?= tt
+TEMP ?= 25
+IDEF ?= 16n
+CORNERS := tt slow fast sf fs
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
+STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
+
+.PHONY: all netlist stimulus test typ corners screen layout extract model-check check-args clean
+
+all: netlist
+
+netlist: $(NETLISTS) build/column/read_column.spice
+
+# the read column with its leaf cells, for the configuration that will judge it drawn
+COLUMN_CELLS := bitcell precharge read_sense column_switch
+build/column/read_column.spice: spice/read_column.spice $(addprefix build/spice/,$(addsuffix .spice,$(COLUMN_CELLS)))
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# several xschem runs that start in one second can exit with no netlist unless undo lives in memory
+build/spice/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+stimulus: tools/stimulus.py
+	$(PYTHON) tools/stimulus.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check-args:
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "unknown corner '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
+	@$(PYTHON) -c "import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 125 else 1)" '$(TEMP)' 2>/dev/null \
+		|| { echo "temperature '$(TEMP)' is not a number from -40 to 125 C" >&2; exit 2; }
+	@$(PYTHON) -c "import re, sys; m = re.fullmatch(r'([0-9]*\.?[0-9]+)(n|p|u)?', sys.argv[1]); \
+		v = m and float(m[1]) * {'n': 1e-9, 'p': 1e-12, 'u': 1e-6, None: 1}[m[2]]; sys.exit(0 if v and 0 < v <= 1e-6 else 1)" '$(IDEF)' 2>/dev/null \
+		|| { echo "defect current '$(IDEF)' is not a current above 0 and up to 1u (for example 16n)" >&2; exit 2; }
+
+typ: netlist
+	signoff sim $(CONFIG) typical --corner tt
+
+corners: check-args netlist
+	signoff sim $(CONFIG) checkerboard --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --samples 0
+
+screen: check-args netlist
+	signoff sim $(CONFIG) screen --corner tt --at temp=$(TEMP) --at idef=$(IDEF) --samples 0
+
+layout extract:
+	@echo "make $@: the read column is not drawn yet" >&2; exit 1
+
+model-check:
+	@echo "make model-check: the SystemVerilog model is not built yet" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+leakage screen: two calibrations and sixteen strobes
+.include $ROOT/spice/read_column.spice
+.include $ROOT/spice/akeleakscreen.spice
+.include $ROOT/benches/stimulus/screen.inc
+
+Vdd vdd 0 {vdd}
+XDUT vdd 0 clk ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ tm tsel0 tsel1 tsel2 tsel3 ical vth stb flag akeleakscreen
+
+* next stage on every output
+CQ0 q0 0 20f
+CQ1 q1 0 20f
+CQ2 q2 0 20f
+CQ3 q3 0 20f
+CQ4 q4 0 20f
+CQ5 q5 0 20f
+CQ6 q6 0 20f
+CQ7 q7 0 20f
+CQ8 q8 0 20f
+CQ9 q9 0 20f
+CQ10 q10 0 20f
+CQ11 q11 0 20f
+CQ12 q12 0 20f
+CQ13 q13 0 20f
+CQ14 q14 0 20f
+CQ15 q15 0 20f
+CFLAG flag 0 20f
+
+.include $ROOT/benches/screen_tester.inc
+.end

@@ -1,0 +1,111 @@
+* tester side of the leakage screen: threshold pin, defect leak, strobe loop
+
+VVTH vth_tester 0 dc 0
+RVTH vth_tester vth 10k
+CVTH vth 0 1p
+
+* the defect: idef out of one read bitline while that bitline stands above 0.1 V
+.param defect_column=9 idef=16n
+.csparam defect=defect_column
+.csparam supply={vdd}
+BDEF0 xdut.xcol0.rbl 0 I={defect_column == 0 ? idef : 0}*tanh(max(v(xdut.xcol0.rbl),0)/0.05)
+BDEF1 xdut.xcol1.rbl 0 I={defect_column == 1 ? idef : 0}*tanh(max(v(xdut.xcol1.rbl),0)/0.05)
+BDEF2 xdut.xcol2.rbl 0 I={defect_column == 2 ? idef : 0}*tanh(max(v(xdut.xcol2.rbl),0)/0.05)
+BDEF3 xdut.xcol3.rbl 0 I={defect_column == 3 ? idef : 0}*tanh(max(v(xdut.xcol3.rbl),0)/0.05)
+BDEF4 xdut.xcol4.rbl 0 I={defect_column == 4 ? idef : 0}*tanh(max(v(xdut.xcol4.rbl),0)/0.05)
+BDEF5 xdut.xcol5.rbl 0 I={defect_column == 5 ? idef : 0}*tanh(max(v(xdut.xcol5.rbl),0)/0.05)
+BDEF6 xdut.xcol6.rbl 0 I={defect_column == 6 ? idef : 0}*tanh(max(v(xdut.xcol6.rbl),0)/0.05)
+BDEF7 xdut.xcol7.rbl 0 I={defect_column == 7 ? idef : 0}*tanh(max(v(xdut.xcol7.rbl),0)/0.05)
+BDEF8 xdut.xcol8.rbl 0 I={defect_column == 8 ? idef : 0}*tanh(max(v(xdut.xcol8.rbl),0)/0.05)
+BDEF9 xdut.xcol9.rbl 0 I={defect_column == 9 ? idef : 0}*tanh(max(v(xdut.xcol9.rbl),0)/0.05)
+BDEF10 xdut.xcol10.rbl 0 I={defect_column == 10 ? idef : 0}*tanh(max(v(xdut.xcol10.rbl),0)/0.05)
+BDEF11 xdut.xcol11.rbl 0 I={defect_column == 11 ? idef : 0}*tanh(max(v(xdut.xcol11.rbl),0)/0.05)
+BDEF12 xdut.xcol12.rbl 0 I={defect_column == 12 ? idef : 0}*tanh(max(v(xdut.xcol12.rbl),0)/0.05)
+BDEF13 xdut.xcol13.rbl 0 I={defect_column == 13 ? idef : 0}*tanh(max(v(xdut.xcol13.rbl),0)/0.05)
+BDEF14 xdut.xcol14.rbl 0 I={defect_column == 14 ? idef : 0}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)
+BDEF15 xdut.xcol15.rbl 0 I={defect_column == 15 ? idef : 0}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)
+
+.control
+set num_threads=1
+save v(flag) v(vth) v(sout) v(stb)
+
+* the latch sets FLAG on the side of more column current; sensor_sign is +1 where
+* sout rises with current
+let sensor_sign = -1
+let half = supply/2
+let step = supply/4096
+let flags = vector(16)*0
+let unresolved = 0
+let failed = 0
+
+* search on column 1 first, then column 0, both with ICAL applied
+let low = 0
+let high = supply
+let vstart = (low+high)/2
+alter vvth dc = $&vstart
+let k = 0
+let next = strobe_0 + 0.6u
+stop when time > $&next
+tran 0.5u $&screen_end 0 20u
+while k < strobe_count
+  let level = v(flag)[length(v(flag))-1]
+  let mid = (low+high)/2
+  if abs(level-half) < supply/4
+    let unresolved = unresolved + 1
+  end
+  let over = level gt half
+
+  if k < 2*search_strobes
+    let up = (sensor_sign gt 0)*over + (sensor_sign lt 0)*(1-over)
+    if up > 0.5
+      let low = mid
+    else
+      let high = mid
+    end
+    let vnext = (low+high)/2
+    if k = search_strobes-1
+      let threshold_b = vnext
+      if vnext < 2*step or vnext > supply-2*step
+        let failed = failed + 1
+      end
+      let low = 0
+      let high = supply
+      let vnext = supply/2
+    end
+    if k = 2*search_strobes-1
+      let threshold_a = vnext
+      if vnext < 2*step or vnext > supply-2*step
+        let failed = failed + 1
+      end
+      let vnext = threshold_b
+    end
+  else
+    let column = k - 2*search_strobes
+    let flags[column] = over
+    let vnext = threshold_a
+  end
+
+  let k = k + 1
+  if k < strobe_count
+    let next = strobe_$&k + 0.6u
+    delete all
+    stop when time > $&next
+    alter vvth dc = $&vnext
+    resume
+  end
+end
+delete all
+resume
+
+let expected = vector(16)*0
+let expected[defect] = 1
+let wrong = mean(abs(flags-expected))*length(flags)
+let flag_errors = wrong + unresolved
+if failed > 0
+  let flag_errors = 16
+end
+let flags_read = 16
+print threshold_a threshold_b
+print flags
+print flag_errors flags_read
+.endc

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 11 to 13). Each case below changed the plan. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 16 nA on column 0, the reference, at any corner: the threshold rises by the same 16 nA, column 0 passes and 15 of 16 flags are right.
+     - serious
+     - Two calibrations. Columns 1 to 15 are judged against the threshold found on column 0, and column 0 against the one found on column 1.
+     - ``screen`` rows with the defect on column 0 and on column 9 (``defect_column``), and ``typical_flag_errors``.
+   * - 2
+     - The CPU budget was three to four times low. A screen run of about 2,300 devices with 34 strobes needs 3,000 to 4,700 timepoints, and a whole-macro cycle about 250.
+     - serious
+     - Benches are planned by devices, edges and timepoints. The screen is held near 2,000 timepoints, its mismatch run is sampled at the fast corner only, and every first run is timed.
+     - First runs and CI time in ``doc/design_notes.md``.
+   * - 3
+     - The planted read-path fault (read-access NMOS at L = 0.5 um) moved no binding row, since the read stays near 2 ns against 3.0 ns.
+     - serious
+     - Plant the read wordline driver at a tenth of its width.
+     - Not built yet (``fault_rwl_driver`` in the pending list).
+   * - 4
+     - The planted missing substrate tie passed LU.b, because ties in every cell pair are under 10 um apart.
+     - serious
+     - Plant a Metal2 wide-line spacing slip beside the RBL strap.
+     - Not built yet (``fault_rbl_spacing`` in the pending list).
+   * - 5
+     - At fast and fs, 125 C, one selected column leaks 10 to 30 nA, so a sensor bench that steps ICAL from 2 to 4 nA moves the real current by a tenth of a doubling.
+     - serious
+     - The input diode has its own supply pin VDDI. The slope is read against the measured VDDI current with every column switch off. The column switch is a PMOS whose gate sits above both terminals when off.
+     - ``sensor_slope`` and ``sensor_settle`` at every corner, 25 and 125 C, and ``off_leak_na`` printed by the sensor bench.
+   * - 6
+     - At 200 MHz a read of word 3 followed by a write of word 8: the latched WE passes while the wordline is high and writes word 3. A write of word k followed by word k+1 drives word k with its inverse, and precharge fights the open WWL.
+     - serious
+     - PCH and the input latches open only after a replica of the wordline driver shows the wordline low.
+     - ``checkerboard`` bench, whose inputs change 0.5 ns after each rising edge, with read-then-write and write-then-write steps on other words and other data, all read back.
+   * - 7
+     - At fast, 125 C, near 38 nA and 40 mV per doubling the error terms add to 8.1 nA against the 8 nA margin.
+     - moderate
+     - Column spread held by the read-access area, 0.5 mV threshold steps, mirror ratio within 3 %, latch noise counted at 3 sigma twice.
+     - ``screen_mismatch`` at fast, 50 samples. The column spread that the kit gives is larger than planned (see the design notes).
+   * - 8
+     - The typical run (64 cycles and the screen, about 20,000 timepoints of 3,400 devices) takes 16 to 27 minutes, over signoff's default limit of 30 minutes with margin.
+     - serious
+     - Each bench sets ``minutes`` from its measured run. The sequencer's dwell count is a parameter so the whole-circuit run can use a slow tester clock.
+     - ``typical`` bench with ``minutes = 60``.
+   * - 9
+     - A circuit that fails would void its run, and a void run is a crash, which catches no fault.
+     - serious
+     - Every bench prints its figure when the circuit fails. A read that never completes prints the end of its window, an unresolved flag or a failed calibration counts as an error.
+     - ``read`` post (window end), ``screen_tester.inc`` (unresolved flags, calibration at a limit), ``readback`` (a Q bit between the quarter levels is an error).
+   * - 10
+     - A 100:1 mirror in weak inversion needs 3,400 um2 at its input to hold 5 % in the worst of 50 samples.
+     - moderate
+     - A 10:1 mirror of long-channel devices in strong inversion. The ICAL pin carries 100 pF in the benches.
+     - ``mirror_ratio`` printed by the sensor bench, ``screen`` rows.
+   * - 11
+     - Fast, 1.32 V, 125 C, CLK at 1 MHz: RBL floats for the whole high phase, 15 leaky cells pull it through the sense trip point in 300 to 470 ns, and the latch passes a wrong bit to Q. Every read row runs at 200 MHz.
+     - serious
+     - The wordline, REN and WEN end after a replica read delay, not at the falling clock edge, and precharge returns at once.
+     - ``checkerboard`` bench: word 0 at 0 under 15 words at 1, read with a 1 MHz clock, at every corner.
+   * - 12
+     - After the search the tester removes the 80 nA and strobes column 1 100 us later, while the 100 pF pin still feeds 3.4 nA through the mirror. Charging the pin from 0 takes longer than the planned 0.5 ms.
+     - serious
+     - The tester drives ICAL to VSS when it removes the current, and applies ICAL at least 1.5 ms before the first search. Both searches run with ICAL applied, before any column is strobed.
+     - ``screen`` and ``typical`` benches, with 100 pF on ICAL and the clamp to VSS.
+   * - 13
+     - The 256 mV search had no defined start, and SOUT is not a pin. A centred window in the benches hides a toggle point that lies outside it on silicon.
+     - serious
+     - The search covers VSS to VDD in 12 binary strobes (VDD/4096 steps). A search that ends at either limit is a failed calibration.
+     - ``screen_tester.inc``, where a failed calibration counts as 16 flag errors.

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Types out the tester's stimulus for the macro benches.
+
+Each bench gets an include file in benches/stimulus/ with one PWL source per
+input pin behind the tester's 100 ohm source resistance, the .ic lines that
+stand for the state that earlier tester writes left in the array, and a plan
+file that says when each read is sampled and what it must return.  The files
+are generated; run `make stimulus` after changing this script.
+"""
+
+import argparse
+import pathlib
+
+WORDS = 16
+BITS = 16
+PERIOD = 5e-9
+EDGE = 50e-12
+SOURCE_OHMS = 100
+PINS = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
+
+# inputs change this long after the rising edge, well inside the access pulse,
+# so a latch that opens early lets the next address reach an open wordline
+INPUT_DELAY = 0.5e-9
+
+# Q is compared with the expected word this long after the rising edge
+SAMPLE_DELAY = 4.6e-9
+
+
+def checkerboard(word, inverse=False):
+    value = 0
+    for bit in range(BITS):
+        if ((word + bit) % 2 == 0) != inverse:
+            value |= 1 << bit
+    return value
+
+
+class Tester:
+    def __init__(self, start=2e-9):
+        self.time = start
+        self.last_edge = None
+        self.levels = {pin: [(0.0, 0)] for pin in PINS}
+        self.samples = []
+        self.reads = []
+
+    def _set(self, pin, level, at):
+        if self.levels[pin][-1][1] != level:
+            self.levels[pin].append((at, level))
+
+    def _inputs(self, at, enable, write, address, data):
+        self._set("CE", enable, at)
+        self._set("WE", write, at)
+        for bit in range(4):
+            self._set(f"A{bit}", (address >> bit) & 1, at)
+        for bit in range(BITS):
+            self._set(f"D{bit}", (data >> bit) & 1, at)
+
+    def cycle(self, enable, write, address=0, data=0, period=PERIOD):
+        change = 0.0 if self.last_edge is None else self.last_edge + INPUT_DELAY
+        self._inputs(change, enable, write, address, data)
+        self._set("CLK", 1, self.time)
+        self._set("CLK", 0, self.time + period / 2)
+        self.last_edge = self.time
+        self.time += period
+        return self.last_edge
+
+    def write(self, address, data):
+        self.cycle(1, 1, address, data)
+
+    def read(self, address, expected, period=PERIOD):
+        edge = self.cycle(1, 0, address, 0, period)
+        self.samples.append((edge + SAMPLE_DELAY, expected))
+        self.reads.append((edge, expected))
+
+    def idle(self, cycles=1):
+        for _ in range(cycles):
+            self.cycle(0, 0)
+
+    def pwl_sources(self, vdd="{vdd}"):
+        lines = []
+        for pin in PINS:
+            points = ["0 0"]
+            for at, level in self.levels[pin][1:]:
+                start = max(at, EDGE)
+                old = 0 if level else vdd
+                new = vdd if level else 0
+                points.append(f"{start:.6e} {old} {start + EDGE:.6e} {new}")
+            lines.append(f"V{pin} {pin.lower()}_tester 0 pwl({' '.join(points)})")
+            lines.append(f"R{pin} {pin.lower()}_tester {pin.lower()} {SOURCE_OHMS}")
+        return lines
+
+
+def array_state(words, instance="xdut"):
+    lines = []
+    for word, value in enumerate(words):
+        for bit in range(BITS):
+            node = f"{instance}.xcol{bit}.xb{word}"
+            one = (value >> bit) & 1
+            lines.append(f".ic v({node}.q)={'{vdd}' if one else 0} v({node}.qb)={0 if one else '{vdd}'}")
+    return lines
+
+
+def checkerboard_run(tester):
+    for word in range(WORDS):
+        tester.write(word, checkerboard(word))
+    for word in range(WORDS):
+        tester.read(word, checkerboard(word))
+    for word in range(WORDS):
+        tester.write(word, checkerboard(word, inverse=True))
+    for word in range(WORDS):
+        tester.read(word, checkerboard(word, inverse=True))
+
+
+def bench_read():
+    tester = Tester()
+    tester.idle()
+    tester.read(WORDS - 1, 0xFFFF)
+    tester.write(WORDS - 1, 0x0000)
+    tester.read(WORDS - 1, 0x0000)
+    tester.idle()
+    state = [0x0000] * (WORDS - 1) + [0xFFFF]
+    return tester, state
+
+
+def bench_checkerboard():
+    tester = Tester()
+    tester.idle()
+    checkerboard_run(tester)
+
+    # other words, other data: a read followed by a write, writes back to back on
+    # neighbouring words, then word 0 alone at 0 under 15 words of 1 read with a 1 MHz clock
+    tester.write(0, 0x0000)
+    for word in range(1, WORDS):
+        tester.write(word, 0xFFFF)
+    tester.read(0, 0x0000, period=1e-6)
+    for word in range(WORDS):
+        tester.read(word, 0x0000 if word == 0 else 0xFFFF)
+    tester.idle()
+    return tester, [0x0000] * WORDS
+
+
+def bench_power():
+    tester = Tester()
+    tester.idle()
+    for step in range(20):
+        word = step % WORDS
+        if step % 2 == 0:
+            tester.write(word, checkerboard(word, inverse=step >= WORDS))
+        else:
+            tester.read(word, checkerboard(word))
+    state = [checkerboard(word) for word in range(WORDS)]
+    return tester, state
+
+
+def bench_typical():
+    tester = Tester()
+    tester.idle()
+    checkerboard_run(tester)
+
+    # the opening value everywhere before test mode
+    for word in range(WORDS):
+        tester.write(word, 0xFFFF)
+    tester.idle(2)
+    return tester, [0x0000] * WORDS
+
+
+class ScreenSchedule:
+    """The tester's screen: two calibrations, then one strobe a column."""
+
+    DWELL = 100e-6
+    PITCH = 2e-6
+    STROBES = 12
+    STROBE_WIDTH = 0.5e-6
+    STROBE_EDGE = 100e-12
+    ICAL_AMPS = 80e-9
+
+    def __init__(self, start):
+        self.start = start
+        self.tsel = [(start, 1)]
+        self.strobes = []
+        search_b = start + self.DWELL
+        self.strobes += [search_b + k * self.PITCH for k in range(self.STROBES)]
+        column_0 = search_b + self.STROBES * self.PITCH
+        self.tsel.append((column_0, 0))
+        search_a = column_0 + self.DWELL
+        self.strobes += [search_a + k * self.PITCH for k in range(self.STROBES)]
+        self.ical_off = search_a + self.STROBES * self.PITCH
+        self.strobes.append(self.ical_off + self.DWELL)
+        change = self.strobes[-1] + self.PITCH
+        for column in range(1, 16):
+            self.tsel.append((change, column))
+            self.strobes.append(change + self.DWELL - self.PITCH)
+            change += self.DWELL
+        self.end = self.strobes[-1] + self.PITCH
+
+    def sources(self):
+        vdd = "{vdd}"
+        lines = [f"VTM tm_tester 0 pwl(0 0 {self.start:.9e} 0 {self.start + EDGE:.9e} {vdd})",
+                 f"RTM tm_tester tm {SOURCE_OHMS}"]
+        for bit in range(4):
+            points = ["0 0"]
+            level = 0
+            for at, column in self.tsel:
+                new = (column >> bit) & 1
+                if new != level:
+                    points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
+                    level = new
+            lines.append(f"VTSEL{bit} tsel{bit}_tester 0 pwl({' '.join(points)})")
+            lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
+        points = ["0 0"]
+        for at in self.strobes:
+            fall = at + self.STROBE_WIDTH
+            points.append(f"{at:.9e} 0 {at + self.STROBE_EDGE:.9e} {vdd} {fall:.9e} {vdd} {fall + self.STROBE_EDGE:.9e} 0")
+        lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
+        lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
+
+        # the tester sources ICAL from the start, so the pin has settled before the
+        # first search, and drives the pin to VSS when it removes the current
+        off = self.ical_off
+        lines.append(f"IICAL 0 ical pwl(0 {self.ICAL_AMPS:.3e} {off:.9e} {self.ICAL_AMPS:.3e} {off + 1e-9:.9e} 0)")
+        lines.append(f"VICALCLAMP ical_clamp 0 pwl(0 0 {off:.9e} 0 {off + 1e-9:.9e} 1)")
+        lines.append("SICAL ical 0 ical_clamp 0 tester_clamp")
+        lines.append(".model tester_clamp sw vt=0.5 vh=0.1 ron=1k roff=1e13")
+        lines.append("CICAL ical 0 100p")
+        lines.append(f".csparam screen_start={self.start:.9e}")
+        lines.append(f".csparam screen_end={self.end:.9e}")
+        lines.append(f".csparam search_strobes={self.STROBES}")
+        lines.append(f".csparam strobe_count={len(self.strobes)}")
+        lines += [f".csparam strobe_{k}={at:.9e}" for k, at in enumerate(self.strobes)]
+        return lines
+
+
+def bench_screen():
+    return None, [0xFFFF] * WORDS
+
+
+BENCHES = {
+    "read": bench_read,
+    "checkerboard": bench_checkerboard,
+    "power": bench_power,
+    "typical": bench_typical,
+    "screen": bench_screen,
+}
+
+
+def write_bench(name, folder):
+    tester, state = BENCHES[name]()
+    lines = [f"* generated by tools/stimulus.py for the {name} bench; do not edit"]
+    if tester is None:
+        tester = Tester()
+    else:
+        (folder / f"{name}.plan").write_text(
+            "".join(f"{at:.6e} {value:04x}\n" for at, value in tester.samples))
+    lines += tester.pwl_sources()
+    if name in ("screen", "typical"):
+        lines += ScreenSchedule(tester.time + 0.5e-6).sources()
+    lines += array_state(state)
+    (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="benches/stimulus", type=pathlib.Path)
+    parser.add_argument("benches", nargs="*", default=sorted(BENCHES))
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for name in arguments.benches:
+        write_bench(name, arguments.out)
+
+
+if __name__ == "__main__":
+    main()
