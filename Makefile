@@ -13,7 +13,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
 
-.PHONY: all netlist stimulus test typ corners screen layout extract model-check check-args clean
+.PHONY: all netlist stimulus schematics test typ corners screen layout extract model-check check-args clean
 
 all: netlist
 
@@ -33,6 +33,10 @@ build/spice/%.spice: cells/%.sch
 
 stimulus: tools/stimulus.py
 	$(PYTHON) tools/stimulus.py
+
+GENERATED_CELLS := control data_latch row_decoder cal_mirror
+schematics:
+	for cell in $(GENERATED_CELLS); do $(PYTHON) tools/gen_$$cell.py cells/$$cell.sch || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,7 @@ save v(flag) v(vth) v(sout) v(stb)
 
 * the latch sets FLAG on the side of more column current; sensor_sign is +1 where
 * sout rises with current
-let sensor_sign = -1
+let sensor_sign = 1
 let half = supply/2
 let step = supply/4096
 let flags = vector(16)*0
@@ -49,6 +49,9 @@ stop when time > $&next
 tran 0.5u $&screen_end 0 20u
 while k < strobe_count
   let level = v(flag)[length(v(flag))-1]
+  let now = time[length(time)-1]
+  let applied = v(vth)[length(v(vth))-1]
+  echo "strobe $&k at $&now s: vth $&applied V, flag $&level V"
   let mid = (low+high)/2
   if abs(level-half) < supply/4
     let unresolved = unresolved + 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pmos pass device: off, its gate sits above both terminals, so it leaks about 10 pA at ff, 125 C where an nmos of any length leaks nanoamps} -460 -360 0 0 0.25 0.25 {}
+T {pmos pass device: off, its gate sits above both terminals, so it leaks picoamps at ff, 125 C where an nmos of any length leaks nanoamps} -460 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -250 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
@@ -20,10 +20,10 @@ C {devices/lab_pin.sym} -180 -180 0 1 {name=l5 sig_type=std_logic lab=SELB}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l6 sig_type=std_logic lab=SEL}
 C {devices/lab_pin.sym} -180 -120 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 -150 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPS l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
-T {0.3 um: nanoamps pass with millivolts across, small diffusion on sbus} 140 -250 0 0 0.2 0.2 {}
+T {1 um long: 7 pA off with sbus 0.12 V under its gate at ff, 125 C, nanoamps pass with millivolts across} 140 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l9 sig_type=std_logic lab=SBUS}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l10 sig_type=std_logic lab=SELB}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l11 sig_type=std_logic lab=RBL}

@@ -90,7 +90,9 @@ class Tester:
 
 
 def array_state(words, instance="xdut"):
-    lines = []
+    # output latches hold 0 and the flag latch is cleared, so nothing starts metastable
+    lines = [f".ic v(q{bit})=0 v({instance}.xdl{bit}.s)=0" for bit in range(BITS)]
+    lines.append(f".ic v(flag)=0 v({instance}.xsa.flagb)={{vdd}}")
     for word, value in enumerate(words):
         for bit in range(BITS):
             node = f"{instance}.xcol{bit}.xb{word}"
