@@ -44,7 +44,7 @@ RICAL ical 0 1k
 
 .control
 set num_threads=1
-save v(clk) i(vmeter)
+save v(clk) i(vmeter) v(vdd_source)
 tran 20p 107n 0 1n
 
 * steady state: cycles 5 to 20 of alternating writes and reads

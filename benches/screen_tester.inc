@@ -25,6 +25,9 @@ BDEF13 xdut.xcol13.rbl 0 I={defect_column == 13 ? idef : 0}*tanh(max(v(xdut.xcol
 BDEF14 xdut.xcol14.rbl 0 I={defect_column == 14 ? idef : 0}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)
 BDEF15 xdut.xcol15.rbl 0 I={defect_column == 15 ? idef : 0}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)
 
+* gear integration: the trapezoidal rule stopped on 'timestep too small' at strobe edges
+.option method=gear
+
 .control
 set num_threads=1
 save v(flag) v(vth) v(sout) v(stb)
@@ -44,7 +47,7 @@ let high = supply
 let vstart = (low+high)/2
 alter vvth dc = $&vstart
 let k = 0
-let next = strobe_0 + 0.6u
+let next = strobe_0 + 0.5002u
 stop when time > $&next
 tran 0.5u $&screen_end 0 20u
 while k < strobe_count
@@ -53,9 +56,6 @@ while k < strobe_count
   let applied = v(vth)[length(v(vth))-1]
   echo "strobe $&k at $&now s: vth $&applied V, flag $&level V"
   let mid = (low+high)/2
-  if abs(level-half) < supply/4
-    let unresolved = unresolved + 1
-  end
   let over = level gt half
 
   if k < 2*search_strobes
@@ -85,12 +85,15 @@ while k < strobe_count
   else
     let column = k - 2*search_strobes
     let flags[column] = over
+    if abs(level-half) < supply/4
+      let unresolved = unresolved + 1
+    end
     let vnext = threshold_a
   end
 
   let k = k + 1
   if k < strobe_count
-    let next = strobe_$&k + 0.6u
+    let next = strobe_$&k + 0.5002u
     delete all
     stop when time > $&next
     alter vvth dc = $&vnext
@@ -109,6 +112,11 @@ if failed > 0
 end
 let flags_read = 16
 print threshold_a threshold_b
-print flags
+let column = 0
+while column < 16
+  let value = flags[column]
+  echo "flag_$&column = $&value"
+  let column = column + 1
+end
 print flag_errors flags_read
 .endc

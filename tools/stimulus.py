@@ -89,9 +89,11 @@ class Tester:
         return lines
 
 
-def array_state(words, instance="xdut"):
+def array_state(words, instance="xdut", output_latches=True):
     # output latches hold 0 and the flag latch is cleared, so nothing starts metastable
-    lines = [f".ic v(q{bit})=0 v({instance}.xdl{bit}.s)=0" for bit in range(BITS)]
+    lines = []
+    if output_latches:
+        lines += [f".ic v(q{bit})=0 v({instance}.xdl{bit}.s)=0" for bit in range(BITS)]
     lines.append(f".ic v(flag)=0 v({instance}.xsa.flagb)={{vdd}}")
     for word, value in enumerate(words):
         for bit in range(BITS):
@@ -169,7 +171,8 @@ class ScreenSchedule:
     """The tester's screen: two calibrations, then one strobe a column."""
 
     DWELL = 100e-6
-    PITCH = 2e-6
+    PITCH = 100e-6
+    HOLD = 0.501e-6
     STROBES = 12
     STROBE_WIDTH = 0.5e-6
     STROBE_EDGE = 100e-12
@@ -181,18 +184,33 @@ class ScreenSchedule:
         self.strobes = []
         search_b = start + self.DWELL
         self.strobes += [search_b + k * self.PITCH for k in range(self.STROBES)]
-        column_0 = search_b + self.STROBES * self.PITCH
+        column_0 = search_b + (self.STROBES - 1) * self.PITCH + self.HOLD
         self.tsel.append((column_0, 0))
         search_a = column_0 + self.DWELL
         self.strobes += [search_a + k * self.PITCH for k in range(self.STROBES)]
-        self.ical_off = search_a + self.STROBES * self.PITCH
+        self.ical_off = search_a + (self.STROBES - 1) * self.PITCH + self.HOLD
         self.strobes.append(self.ical_off + self.DWELL)
-        change = self.strobes[-1] + self.PITCH
         for column in range(1, 16):
+            change = self.strobes[-1] + self.HOLD
             self.tsel.append((change, column))
-            self.strobes.append(change + self.DWELL - self.PITCH)
-            change += self.DWELL
-        self.end = self.strobes[-1] + self.PITCH
+            self.strobes.append(change + self.DWELL)
+        self.end = self.strobes[-1] + self.HOLD
+
+    def selects(self):
+        """One-hot column selects, for the screen bench, which plays the control block."""
+        vdd = "{vdd}"
+        lines = []
+        for column in range(16):
+            points = ["0 0"]
+            level = 0
+            for at, selected in self.tsel:
+                new = int(selected == column)
+                if new != level:
+                    points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
+                    level = new
+            lines.append(f"VSEL{column} sel{column}_drive 0 pwl({' '.join(points)})")
+            lines.append(f"RSEL{column} sel{column}_drive sel{column} {SOURCE_OHMS}")
+        return lines
 
     def sources(self):
         vdd = "{vdd}"
@@ -210,8 +228,12 @@ class ScreenSchedule:
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
         for at in self.strobes:
+            # extra corners after the rising edge hold the timestep to a few percent of the
+            # elapsed time while the latch decides; without them ngspice steps over the decision
+            # in one 50 ns step and the outcome follows the integration settings
+            settle = "".join(f" {at + self.STROBE_EDGE * 2 ** k:.9e} {vdd}" for k in range(1, 12))
             fall = at + self.STROBE_WIDTH
-            points.append(f"{at:.9e} 0 {at + self.STROBE_EDGE:.9e} {vdd} {fall:.9e} {vdd} {fall + self.STROBE_EDGE:.9e} 0")
+            points.append(f"{at:.9e} 0 {at + self.STROBE_EDGE:.9e} {vdd}{settle} {fall:.9e} {vdd} {fall + self.STROBE_EDGE:.9e} 0")
         lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
         lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
 
@@ -252,10 +274,15 @@ def write_bench(name, folder):
     else:
         (folder / f"{name}.plan").write_text(
             "".join(f"{at:.6e} {value:04x}\n" for at, value in tester.samples))
-    lines += tester.pwl_sources()
-    if name in ("screen", "typical"):
-        lines += ScreenSchedule(tester.time + 0.5e-6).sources()
-    lines += array_state(state)
+    if name == "screen":
+        schedule = ScreenSchedule(0.5e-6)
+        lines += schedule.sources() + schedule.selects()
+        lines += array_state(state, output_latches=False)
+    else:
+        lines += tester.pwl_sources()
+        if name == "typical":
+            lines += ScreenSchedule(tester.time + 0.5e-6).sources()
+        lines += array_state(state)
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 

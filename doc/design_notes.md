@@ -27,3 +27,33 @@ One column with its write driver, driven by 300 ohm sources, gives at ss, 1.08 V
 ## Simulation cost
 
 An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device and Newton iteration, with two iterations per timepoint, and 16 s to parse, expand and solve its operating point. Ten cycles of alternating writes and reads of that array took 530 timepoints and 52 s, so a switching cycle costs about 53 timepoints but four times the CPU of an idle one.
+
+## Access pulse and replica
+
+- The first replica load (96 fF) made WLEN 2.41 ns wide at slow, close to the falling clock edge, because the replica stack gives 42 uA there rather than the planned 25 uA. A 4.4 um MIM (about 30 fF) gives 1.2 ns.
+- PCH built as NAND3 and inverter from WLENB fell 26 to 37 ps after RWL started to rise at tt. PCH is now one AOI stage from CLK, so precharge is off before any wordline rises.
+- WLEN to WWL at 90 % took 0.373 ns at slow against 0.35 ns. The select NAND3 went from 1.5 to 2.5 um and the WWL driver PMOS from 3 to 4 um (0.298 ns).
+- With a load of one WWL the replica line fell before the real WWL reached 10 %. Its load is now about 2.5 WWLs, and WLREP falls 49 ps after the WWL at fast.
+- In test mode PCH rose to 0.16 V at each clock edge at fast, from charge sharing in the AOI stack. CEOK moved next to the output and the TM pull-down grew to 1.5 um.
+- TM is not latched. If it falls while CLK is high and the latched CE is 1, a late, truncated WLEN pulse starts (seen at slow), so TM must change only while CE is low.
+- Reading a 1 after a 1, Q falls to 0 when REN opens and returns when RD rises, because the output latch is transparent while REN is high. Q is valid after the access time.
+
+## Sensor
+
+- An input diode of W/L = 4 sat only 22 mV below the rail at 2 nA, ff, 125 C, and the log law collapsed. It is now 0.3/2 um behind a 1 um header.
+- Long NMOS diodes have a gate-source voltage near 0 at 2 nA, ff, 125 C, from the reverse short-channel effect. The diode stack uses 0.13 um devices in series.
+- The sensor was planned with two push-pull gain stages. Only the last diode stack sets the slope in a current-mode chain, and a stacked-PMOS second stage gave about 45 mV per doubling at 25 C against 46 to 53 mV for the single stage. The sensor is therefore one stage (four mirrors of the input diode into two stacked diode-connected NMOS, MNT tuning the slope through MN1's body effect). The second stage of the specification is listed in the pending list.
+- The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units are 15 segments of 0.3/10 um.
+- The mirror leaks 0.21 nA into SBUS at ICAL = 0, ff, 125 C, because long NMOS are near threshold at zero gate voltage.
+- The column switch at L = 0.13 um leaked 0.35 nA each at ff, 125 C with SBUS at 1.2 V, where the sensor puts it at 2 nA, since its gate then sits only 0.12 V above its source. At L = 1 um it leaks 7 pA. The sensor bench still reports 0.97 nA of off leakage from the mirror and 16 switches at fast, 125 C, over the 0.5 nA budget. How it splits between the two has not been measured.
+- With a 2 ns maximum step ngspice flipped 0.5 mV latch decisions. The latch benches use 20 to 50 ps around the strobe edge.
+- The SR latch came out of the operating point with FLAG and FLAGB both at 0.6 V, drawing 33 uA. Every bench sets them with .ic.
+- 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail give 0.36 to 0.48 mV rms.
+
+## Screen search
+
+- Strobes 2 us apart gave search results that moved by 35 to 50 mV between integration settings (trapezoidal, Gear, rshunt), because each strobe kicks charge back onto SOUT, a node biased at nanoamps, and the next strobe came before it had recovered. Column strobes follow a 100 us dwell, so the search and the column strobes saw different offsets. The search strobes are now 20 us apart, so every strobe starts from a settled SOUT.
+
+## Hold bench
+
+- A bench source on the instance's inner net (xcell.q) works in ngspice 45, but mismatch is drawn per instance, so both butterfly curves come from one instance. Each storage node has its own force source behind a resistor that is switched between 10 mohm and 1e15 ohm with alter.
