@@ -47,7 +47,7 @@ let high = supply
 let vstart = (low+high)/2
 alter vvth dc = $&vstart
 let k = 0
-let next = strobe_0 + 0.5002u
+let next = strobe_0 + 0.2502u
 stop when time > $&next
 tran 0.5u $&screen_end 0 20u
 while k < strobe_count
@@ -93,7 +93,7 @@ while k < strobe_count
 
   let k = k + 1
   if k < strobe_count
-    let next = strobe_$&k + 0.5002u
+    let next = strobe_$&k + 0.2502u
     delete all
     stop when time > $&next
     alter vvth dc = $&vnext

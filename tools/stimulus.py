@@ -172,9 +172,9 @@ class ScreenSchedule:
 
     DWELL = 100e-6
     PITCH = 100e-6
-    HOLD = 0.501e-6
+    HOLD = 0.251e-6
     STROBES = 12
-    STROBE_WIDTH = 0.5e-6
+    STROBE_WIDTH = 0.25e-6
     STROBE_EDGE = 100e-12
     ICAL_AMPS = 80e-9
 

@@ -18,7 +18,9 @@ The first read sense had a wide NMOS under a narrow PMOS and tripped at 0.42 of 
 
 ## Column switch
 
-An NMOS pass device leaks nanoamps into SBUS when off at ff and 125 C at every length tried, for the same reason as the read stack, and 16 of them would swamp a 2 nA measurement. The switch is a PMOS whose gate is at VDD when off, above both of its terminals, so it leaks about 10 pA (W = 0.3 um, bitline below SBUS) at that corner. A bitline left at VDD when test mode starts passes 3 nA through an off switch until its own cells discharge it, which takes about 1 us at fast and 125 C.
+An NMOS pass device leaks nanoamps into SBUS when off at ff and 125 C at every length tried, for the same reason as the read stack, and 16 of them would swamp a 2 nA measurement. The first replacement was a single PMOS whose gate sits at VDD when off. At L = 0.13 um it leaked 0.35 nA at ff, 125 C with SBUS at 1.2 V, where the sensor puts it at 2 nA, because its gate then sits only 0.12 V above its source (found by the sensor bench). At L = 1 um it leaks 7 pA there.
+
+The single PMOS still failed in the screen. At tt, 25 C the unselected bitlines stay near VDD for hundreds of microseconds after precharge stops, because a healthy column leaks only 80 pA, and each off switch then passed current from its bitline into SBUS. The measured current drifted with the time since test mode started, and the calibrations on columns 0 and 1 came out 230 mV apart at SOUT. The switch is now a PMOS T-switch: two PMOS in series with a PMOS shunt from the middle node to VSS. Off, the middle sits near 0.2 V, a bitline at VDD leaks into VSS, and the SBUS-side device (1 um long) has its gate above both of its terminals (10 pA at ff, 125 C). Selected, the shunt's gate sits above its source and takes 12 pA from the sensed column.
 
 ## Column timing
 
@@ -45,15 +47,33 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - The sensor was planned with two push-pull gain stages. Only the last diode stack sets the slope in a current-mode chain, and a stacked-PMOS second stage gave about 45 mV per doubling at 25 C against 46 to 53 mV for the single stage. The sensor is therefore one stage (four mirrors of the input diode into two stacked diode-connected NMOS, MNT tuning the slope through MN1's body effect). The second stage of the specification is listed in the pending list.
 - The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units are 15 segments of 0.3/10 um.
 - The mirror leaks 0.21 nA into SBUS at ICAL = 0, ff, 125 C, because long NMOS are near threshold at zero gate voltage.
-- The column switch at L = 0.13 um leaked 0.35 nA each at ff, 125 C with SBUS at 1.2 V, where the sensor puts it at 2 nA, since its gate then sits only 0.12 V above its source. At L = 1 um it leaks 7 pA. The sensor bench still reports 0.97 nA of off leakage from the mirror and 16 switches at fast, 125 C, over the 0.5 nA budget. How it splits between the two has not been measured.
+- The sensor bench reports 0.97 nA of off leakage from the mirror and 16 switches at fast, 125 C, over the 0.5 nA budget. How it splits between the two has not been measured.
 - With a 2 ns maximum step ngspice flipped 0.5 mV latch decisions. The latch benches use 20 to 50 ps around the strobe edge.
 - The SR latch came out of the operating point with FLAG and FLAGB both at 0.6 V, drawing 33 uA. Every bench sets them with .ic.
 - 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail give 0.36 to 0.48 mV rms.
 
 ## Screen search
 
-- Strobes 2 us apart gave search results that moved by 35 to 50 mV between integration settings (trapezoidal, Gear, rshunt), because each strobe kicks charge back onto SOUT, a node biased at nanoamps, and the next strobe came before it had recovered. Column strobes follow a 100 us dwell, so the search and the column strobes saw different offsets. The search strobes are now 20 us apart, so every strobe starts from a settled SOUT.
+- Strobes 2 us apart gave search results that moved by 35 to 50 mV between integration settings (trapezoidal, Gear, rshunt). The StrongARM decides within tens of nanoseconds at low input common mode (up to 150 ns at ff, 125 C), and after the strobe edge ngspice took a single step of about 50 ns, so the decision was never resolved and its outcome followed the integration settings. The strobe now carries eleven extra PWL corners, 0.2 ns to 205 ns after its rising edge, which hold the timestep to a fraction of the elapsed time while the latch decides. With Gear integration both calibrations on identical healthy columns then agree within 5 mV at tt (screen runs at tt, 25 and 125 C, defect on columns 0 and 9), and the four runs give no flag error.
+- With the trapezoidal rule the screen and typical runs stopped on 'timestep too small' at strobe and clock edges. The screen procedure sets Gear integration.
+- Search strobes and column strobes are 100 us apart, so every strobe starts from the same settled state of SOUT and of the latch's integrating nodes.
+- The first screen bench simulated the whole macro (about 3,100 devices). The screen bench now holds only the blocks that act in test mode (16 columns, row decoder, mirror, sensor and latch, about 2,500 devices), as the architecture plans, and plays the control block's outputs, which sit still in test mode. The typical bench still runs the whole macro.
 
 ## Hold bench
 
 - A bench source on the instance's inner net (xcell.q) works in ngspice 45, but mismatch is drawn per instance, so both butterfly curves come from one instance. Each storage node has its own force source behind a resistor that is switched between 10 mohm and 1e15 ohm with alter.
+
+## First runs
+
+CPU time of one run on one core, from the first runs of each bench at tt (schematic). The screen run's count is for one calibration pair and sixteen strobes.
+
+| Bench | CPU | Timepoints |
+| --- | --- | --- |
+| hold | 0.25 s (ngspice) and 0.19 s (post) | two DC sweeps of 2 mV |
+| sensor | about 20 s | 406 in the settling transient |
+| read | 98 s, 49 s of it the operating point | 290 |
+| checkerboard | 19 min 18 s | 7,202 |
+| power | 3 min 49 s | 1,312 |
+| screen | 5 min 28 s | 3,489 |
+
+These put the screen rows at about 120 runs of 5 to 6 minutes (20 for the corners and temperatures, 100 for the mismatch samples at fast), which dominates CI. The CI time is reported with each landing.
