@@ -8,22 +8,22 @@ CVTH vth 0 1p
 .param defect_column=9 idef=16n
 .csparam defect=defect_column
 .csparam supply={vdd}
-BDEF0 xdut.xcol0.rbl 0 I={defect_column == 0 ? idef : 0}*tanh(max(v(xdut.xcol0.rbl),0)/0.05)
-BDEF1 xdut.xcol1.rbl 0 I={defect_column == 1 ? idef : 0}*tanh(max(v(xdut.xcol1.rbl),0)/0.05)
-BDEF2 xdut.xcol2.rbl 0 I={defect_column == 2 ? idef : 0}*tanh(max(v(xdut.xcol2.rbl),0)/0.05)
-BDEF3 xdut.xcol3.rbl 0 I={defect_column == 3 ? idef : 0}*tanh(max(v(xdut.xcol3.rbl),0)/0.05)
-BDEF4 xdut.xcol4.rbl 0 I={defect_column == 4 ? idef : 0}*tanh(max(v(xdut.xcol4.rbl),0)/0.05)
-BDEF5 xdut.xcol5.rbl 0 I={defect_column == 5 ? idef : 0}*tanh(max(v(xdut.xcol5.rbl),0)/0.05)
-BDEF6 xdut.xcol6.rbl 0 I={defect_column == 6 ? idef : 0}*tanh(max(v(xdut.xcol6.rbl),0)/0.05)
-BDEF7 xdut.xcol7.rbl 0 I={defect_column == 7 ? idef : 0}*tanh(max(v(xdut.xcol7.rbl),0)/0.05)
-BDEF8 xdut.xcol8.rbl 0 I={defect_column == 8 ? idef : 0}*tanh(max(v(xdut.xcol8.rbl),0)/0.05)
-BDEF9 xdut.xcol9.rbl 0 I={defect_column == 9 ? idef : 0}*tanh(max(v(xdut.xcol9.rbl),0)/0.05)
-BDEF10 xdut.xcol10.rbl 0 I={defect_column == 10 ? idef : 0}*tanh(max(v(xdut.xcol10.rbl),0)/0.05)
-BDEF11 xdut.xcol11.rbl 0 I={defect_column == 11 ? idef : 0}*tanh(max(v(xdut.xcol11.rbl),0)/0.05)
-BDEF12 xdut.xcol12.rbl 0 I={defect_column == 12 ? idef : 0}*tanh(max(v(xdut.xcol12.rbl),0)/0.05)
-BDEF13 xdut.xcol13.rbl 0 I={defect_column == 13 ? idef : 0}*tanh(max(v(xdut.xcol13.rbl),0)/0.05)
-BDEF14 xdut.xcol14.rbl 0 I={defect_column == 14 ? idef : 0}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)
-BDEF15 xdut.xcol15.rbl 0 I={defect_column == 15 ? idef : 0}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)
+BDEF0 xdut.xcol0.rbl 0 I={idef}*tanh(max(v(xdut.xcol0.rbl),0)/0.05)*({defect_column}==0)
+BDEF1 xdut.xcol1.rbl 0 I={idef}*tanh(max(v(xdut.xcol1.rbl),0)/0.05)*({defect_column}==1)
+BDEF2 xdut.xcol2.rbl 0 I={idef}*tanh(max(v(xdut.xcol2.rbl),0)/0.05)*({defect_column}==2)
+BDEF3 xdut.xcol3.rbl 0 I={idef}*tanh(max(v(xdut.xcol3.rbl),0)/0.05)*({defect_column}==3)
+BDEF4 xdut.xcol4.rbl 0 I={idef}*tanh(max(v(xdut.xcol4.rbl),0)/0.05)*({defect_column}==4)
+BDEF5 xdut.xcol5.rbl 0 I={idef}*tanh(max(v(xdut.xcol5.rbl),0)/0.05)*({defect_column}==5)
+BDEF6 xdut.xcol6.rbl 0 I={idef}*tanh(max(v(xdut.xcol6.rbl),0)/0.05)*({defect_column}==6)
+BDEF7 xdut.xcol7.rbl 0 I={idef}*tanh(max(v(xdut.xcol7.rbl),0)/0.05)*({defect_column}==7)
+BDEF8 xdut.xcol8.rbl 0 I={idef}*tanh(max(v(xdut.xcol8.rbl),0)/0.05)*({defect_column}==8)
+BDEF9 xdut.xcol9.rbl 0 I={idef}*tanh(max(v(xdut.xcol9.rbl),0)/0.05)*({defect_column}==9)
+BDEF10 xdut.xcol10.rbl 0 I={idef}*tanh(max(v(xdut.xcol10.rbl),0)/0.05)*({defect_column}==10)
+BDEF11 xdut.xcol11.rbl 0 I={idef}*tanh(max(v(xdut.xcol11.rbl),0)/0.05)*({defect_column}==11)
+BDEF12 xdut.xcol12.rbl 0 I={idef}*tanh(max(v(xdut.xcol12.rbl),0)/0.05)*({defect_column}==12)
+BDEF13 xdut.xcol13.rbl 0 I={idef}*tanh(max(v(xdut.xcol13.rbl),0)/0.05)*({defect_column}==13)
+BDEF14 xdut.xcol14.rbl 0 I={idef}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)*({defect_column}==14)
+BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*({defect_column}==15)
 
 * gear integration: the trapezoidal rule stopped on 'timestep too small' at strobe edges
 .option method=gear

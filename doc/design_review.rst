@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 5
      - At fast and fs, 125 C, one selected column leaks 10 to 30 nA, so a sensor bench that steps ICAL from 2 to 4 nA moves the real current by a tenth of a doubling.
      - serious
-     - The input diode has its own supply pin VDDI. The slope is read against the measured VDDI current with every column switch off. The column switch is a PMOS whose gate sits above both terminals when off.
+     - The input diode has its own supply pin VDDI. The slope is read against the measured VDDI current with every column switch off. The column switch is a PMOS T-switch whose middle node is pulled low when off, so an unselected bitline leaks into VSS and not into SBUS.
      - ``sensor_slope`` and ``sensor_settle`` at every corner, 25 and 125 C, and ``off_leak_na`` printed by the sensor bench.
    * - 6
      - At 200 MHz a read of word 3 followed by a write of word 8: the latched WE passes while the wordline is high and writes word 3. A write of word k followed by word k+1 drives word k with its inverse, and precharge fights the open WWL.

@@ -30,7 +30,23 @@ Every block is a transistor-level schematic simulated in ngspice 45. The read co
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, simulated by the benches under `signoff sim` at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from `signoff sim` runs of each bench on the design of this commit, and the read, hold, sensor and sf and slow checkerboard figures from a `signoff run` of the same design that was stopped before its end. CI repeats every run on each landing.
+
+| Row | Limit | Result | Status |
+| --- | --- | --- | --- |
+| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.06 ns (worst slow, 125 C); no figure at slow, -40 C | open: the operating point of the whole macro does not converge at slow, -40 C |
+| Read access, stretch | 2.0 ns at most | as above | stretch |
+| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at tt, fast and fs; 8 of 784 at sf; no figure at slow | open |
+| Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met |
+| Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
+| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 0.48 to 5.9 us | met |
+| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong in all 20 runs | met |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0, 8, 1, 2 and 1 wrong flags in the first five samples at 125 C | open: column leakage spread |
+| Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
+| Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
+| Model against transistors, sequencer, flow, drawn column | | not built yet | open |
+
+The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget). The StrongARM's input-referred noise is 0.36 to 0.48 mV rms at tt, 25 C, ss at 25 and 125 C and sf, 125 C, an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis.
 
 ## Commands
 
@@ -42,7 +58,7 @@ The tests (the Python measurements, on synthetic waveforms with known answers):
 
     make test
 
-Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation.
+Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation.
 
 ## Sign-off
 
@@ -50,11 +66,22 @@ The project needs `signoff`, the sign-off tool installed on the build machines (
 
 The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from PyPI when they are missing.
 
-## Layout of the repository
+## Test mode
+
+The tester writes every word with 0xFFFF, the value that opens each read stack, applies 80 nA to ICAL (the pin carries about 100 pF, so it is applied at least 1.5 ms before the first search) and raises TM with CE low. TM must change only while CE is low. Then:
+
+1. With column 1 selected (TSEL = 1), VTH is searched from VSS to VDD in 12 binary strobes, one every 100 us. This is threshold B.
+2. With column 0 selected, the same search gives threshold A.
+3. The tester drives ICAL to VSS, waits 100 us and strobes column 0 against threshold B.
+4. Columns 1 to 15 are each selected, given 100 us and strobed against threshold A.
+
+FLAG is 1 after a strobe when the column leaks more than the reference column plus 8 nA. A search that ends within two steps of either limit is a failed calibration. The benches play this procedure (`benches/screen_tester.inc`).
+
+## Repository
 
 | Folder | Contents |
 | --- | --- |
-| `cells/` | leaf schematics (xschem), one block each |
+| `cells/` | leaf schematics (xschem), one block each; control, data_latch, row_decoder and cal_mirror are typed out by scripts in `tools/` |
 | `spice/` | the read column and the macro, hand-written SPICE with estimated wire loads |
 | `benches/` | ngspice decks, the tester's screen procedure and the generated tester stimulus |
 | `akeleakscreen/` | Python measurements run after the decks |

@@ -57,7 +57,8 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - Strobes 2 us apart gave search results that moved by 35 to 50 mV between integration settings (trapezoidal, Gear, rshunt). The StrongARM decides within tens of nanoseconds at low input common mode (up to 150 ns at ff, 125 C), and after the strobe edge ngspice took a single step of about 50 ns, so the decision was never resolved and its outcome followed the integration settings. The strobe now carries eleven extra PWL corners, 0.2 ns to 205 ns after its rising edge, which hold the timestep to a fraction of the elapsed time while the latch decides. With Gear integration both calibrations on identical healthy columns then agree within 5 mV at tt (screen runs at tt, 25 and 125 C, defect on columns 0 and 9), and the four runs give no flag error.
 - With the trapezoidal rule the screen and typical runs stopped on 'timestep too small' at strobe and clock edges. The screen procedure sets Gear integration.
 - Search strobes and column strobes are 100 us apart, so every strobe starts from the same settled state of SOUT and of the latch's integrating nodes.
-- The first screen bench simulated the whole macro (about 3,100 devices). The screen bench now holds only the blocks that act in test mode (16 columns, row decoder, mirror, sensor and latch, about 2,500 devices), as the architecture plans, and plays the control block's outputs, which sit still in test mode. The typical bench still runs the whole macro.
+- The first screen bench simulated the whole macro (about 3,100 devices) and cost 7 to 8 minutes a run, which put the 120 screen runs of CI near 16 core-hours. The screen bench now holds the 16 columns, the mirror, the sensor and the latch (about 2,250 devices). It plays the control block (precharge until test mode starts, then every enable low) and the row decoder, whose drivers hold every wordline at VSS in test mode. The typical bench still runs the whole macro, decoder and control included, through the same screen procedure.
+- The strobe is 250 ns wide, so its falling edge, the next threshold and the next column select fall within 1 ns of each other and the timestep recovers from them once.
 
 ## Hold bench
 
@@ -77,3 +78,8 @@ CPU time of one run on one core, from the first runs of each bench at tt (schema
 | screen | 5 min 28 s | 3,489 |
 
 These put the screen rows at about 120 runs of 5 to 6 minutes (20 for the corners and temperatures, 100 for the mismatch samples at fast), which dominates CI. The CI time is reported with each landing.
+
+## Open at the corners
+
+- At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
+- At slow (ss, 1.08 V, -40 C) the operating point of the whole macro does not converge. Dynamic and true gmin stepping fail and source stepping runs for more than 15 minutes, so the read and checkerboard runs at that corner end without a figure. The same benches converge at every other corner and at slow, 125 C. The blocks have not yet been tried one at a time at this corner to find the node that holds it up.
