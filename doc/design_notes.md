@@ -66,18 +66,19 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 
 ## First runs
 
-CPU time of one run on one core, from the first runs of each bench at tt (schematic). The screen run's count is for one calibration pair and sixteen strobes.
+CPU time of one run on one core (schematic, `signoff sim`, tt unless named). The machine was loaded by other runs during most of them.
 
 | Bench | CPU | Timepoints |
 | --- | --- | --- |
 | hold | 0.25 s (ngspice) and 0.19 s (post) | two DC sweeps of 2 mV |
 | sensor | about 20 s | 406 in the settling transient |
-| read | 98 s, 49 s of it the operating point | 290 |
-| checkerboard | 19 min 18 s | 7,202 |
+| read | 98 s, about half of it the operating point | 290 |
+| checkerboard | 19 min 18 s (tt), 19 min 46 s (fast) | 7,202 (tt) |
 | power | 3 min 49 s | 1,312 |
-| screen | 5 min 28 s | 3,489 |
+| screen | 5 min 25 s (125 C, defect on column 9), about 4.9 min on average over the 16 runs at slow, fast, sf and fs | not counted |
+| typical | 20 min 58 s | 9,582 |
 
-These put the screen rows at about 120 runs of 5 to 6 minutes (20 for the corners and temperatures, 100 for the mismatch samples at fast), which dominates CI. The CI time is reported with each landing.
+The screen rows take about 120 runs (20 for the corners, temperatures and defect columns, 100 for the mismatch samples at fast), about 590 core-minutes, and the whole of `signoff run` about 755 core-minutes. On 8 cores that projects CI to about 110 minutes, with the typical run last, against the plan's 60 and the aim of 30. The timepoints of a screen run are set by its 40 strobes, each of which the latch must be seen to decide, so the next cut has to come from the cost of a strobe or from the device count of the screen bench.
 
 ## Open at the corners
 
