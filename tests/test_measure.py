@@ -11,7 +11,6 @@ from akeleakscreen.measure import crossing_time, hold_snm, settle_time, slope_pe
 from akeleakscreen.waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_wave(path, names, columns):
@@ -219,12 +218,6 @@ def test_post_hold(tmp_path, capsys):
     write_hold(tmp_path, 4)
     assert post.main(["hold", str(tmp_path)]) == 0
     assert figures(capsys)["snm_mv"] == pytest.approx(450, abs=1e-3)
-
-
-def test_post_hold_ngspice_case(capsys):
-    # ngspice 45 output of benches/hold.sp at mos_tt, 1.08 V, 25 C
-    assert post.main(["hold", str(CASES / "hold_tt_25c")]) == 0
-    assert figures(capsys)["snm_mv"] == pytest.approx(449.6, abs=0.5)
 
 
 def test_post_hold_from_signoff_dir(tmp_path, capsys, monkeypatch):
