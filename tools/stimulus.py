@@ -196,19 +196,24 @@ class ScreenSchedule:
             self.strobes.append(change + self.DWELL)
         self.end = self.strobes[-1] + self.HOLD
 
+    def _column_pwl(self, level_of):
+        """PWL points of a line whose level follows the selected column."""
+        vdd = "{vdd}"
+        points = ["0 0"]
+        level = 0
+        for at, column in self.tsel:
+            new = level_of(column)
+            if new != level:
+                points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
+                level = new
+        return " ".join(points)
+
     def selects(self):
         """One-hot column selects, for the screen bench, which plays the control block."""
-        vdd = "{vdd}"
         lines = []
         for column in range(16):
-            points = ["0 0"]
-            level = 0
-            for at, selected in self.tsel:
-                new = int(selected == column)
-                if new != level:
-                    points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
-                    level = new
-            lines.append(f"VSEL{column} sel{column}_drive 0 pwl({' '.join(points)})")
+            points = self._column_pwl(lambda selected: int(selected == column))
+            lines.append(f"VSEL{column} sel{column}_drive 0 pwl({points})")
             lines.append(f"RSEL{column} sel{column}_drive sel{column} {SOURCE_OHMS}")
         return lines
 
@@ -217,14 +222,8 @@ class ScreenSchedule:
         lines = [f"VTM tm_tester 0 pwl(0 0 {self.start:.9e} 0 {self.start + EDGE:.9e} {vdd})",
                  f"RTM tm_tester tm {SOURCE_OHMS}"]
         for bit in range(4):
-            points = ["0 0"]
-            level = 0
-            for at, column in self.tsel:
-                new = (column >> bit) & 1
-                if new != level:
-                    points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
-                    level = new
-            lines.append(f"VTSEL{bit} tsel{bit}_tester 0 pwl({' '.join(points)})")
+            points = self._column_pwl(lambda column: (column >> bit) & 1)
+            lines.append(f"VTSEL{bit} tsel{bit}_tester 0 pwl({points})")
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
         for at in self.strobes:
