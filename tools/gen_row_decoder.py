@@ -2,7 +2,8 @@
 """Types out cells/row_decoder.sch. The schematic is generated: edit this script, not the sheet."""
 import sys
 
-FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"'
+import schem
+
 PORTS = (["A0", "A1", "A2", "A3", "WLEN", "WEL", "TM"] + [f"RWL{i}" for i in range(16)]
          + [f"WWL{i}" for i in range(16)] + ["WLREP", "VDD", "VSS"])
 
@@ -19,47 +20,23 @@ REPLICA_SELECT_LOAD = 3.8
 REPLICA_LINE_LOAD = 6.0
 
 
-def num(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
+class Sheet(schem.Sheet):
+    """Row-decoder devices: all of minimum length, body on the rail of their kind."""
 
-
-class Sheet:
     def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
+        super().__init__()
         self.devices = 0
 
-    def text(self, x, y, words, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, x, y, net, flip=1):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
-
     def mos(self, x, y, name, kind, width, drain, gate, source):
-        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
         body = "VSS" if kind == "n" else "VDD"
-        area = num(width * 0.34)
-        perimeter = num(2 * (width + 0.34))
-        self.lines.append(
-            f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l=0.13u w={num(width)}u ng=1 m=1 model={model} spiceprefix=X\n"
-            f"{FORMAT}\nad={area}p as={area}p pd={perimeter}u ps={perimeter}u}}")
-        top, bottom = (drain, source) if kind == "n" else (source, drain)
-        self.label(x + 20, y - 30, top)
-        self.label(x - 20, y, gate, 0)
-        self.label(x + 20, y + 30, bottom)
-        self.label(x + 20, y, body)
+        super().mos(x, y, name, kind, width, 0.13, drain, gate, source, body)
         self.devices += 1
 
     def cap(self, x, y, name, side, plus, minus):
-        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-                          f"w={num(side)}e-6 l={num(side)}e-6 m=1 spiceprefix=X}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
+        super().cap(x, y, name, side, side, plus, minus)
 
     def ports(self, x, y):
-        for index, name in enumerate(PORTS):
-            self.lines.append(f"C {{devices/iopin.sym}} {x} {y + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
+        super().ports(x, y, PORTS)
 
 
 class Column:
@@ -160,6 +137,5 @@ def build():
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "cells/row_decoder.sch"
     sheet = build()
-    with open(target, "w") as out:
-        out.write("\n".join(sheet.lines) + "\n")
+    sheet.write(target)
     print(f"{target}: {sheet.devices} transistors")
