@@ -30,7 +30,7 @@ BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*({defect_
 
 .control
 set num_threads=1
-save v(flag) v(vth) v(sout) v(stb)
+save v(flag) v(vth)
 
 * the latch sets FLAG on the side of more column current; sensor_sign is +1 where
 * sout rises with current
