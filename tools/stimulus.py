@@ -89,12 +89,18 @@ class Tester:
         return lines
 
 
-def array_state(words, instance="xdut", output_latches=True):
+def array_state(words, instance="xdut", output_latches=True, sensor_bus=False):
     # output latches hold 0 and the flag latch is cleared, so nothing starts metastable
     lines = []
     if output_latches:
         lines += [f".ic v(q{bit})=0 v({instance}.xdl{bit}.s)=0" for bit in range(BITS)]
     lines.append(f".ic v(flag)=0 v({instance}.xsa.flagb)={{vdd}}")
+
+    # with the sensor powered down nothing drives sbus, only femtoamps of leakage at ss and
+    # -40 C, and without a start value the operating point of the macro does not converge there
+    if sensor_bus:
+        lines.append(f".ic v({instance}.sbus)={{vdd}}")
+
     for word, value in enumerate(words):
         for bit in range(BITS):
             node = f"{instance}.xcol{bit}.xb{word}"
@@ -278,7 +284,7 @@ def write_bench(name, folder):
         lines += tester.pwl_sources()
         if name == "typical":
             lines += ScreenSchedule(tester.time + 0.5e-6).sources()
-        lines += array_state(state)
+        lines += array_state(state, sensor_bus=True)
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 
