@@ -42,6 +42,9 @@ VVTH vth 0 0
 CICAL ical 0 100p
 RICAL ical 0 1k
 
+* the default solver stays, because with klu and the 0 v meter in the supply the operating
+* point fails at tt and ngspice falls back to a transient one
+
 .control
 set num_threads=1
 save v(clk) i(vmeter) v(vdd_source)

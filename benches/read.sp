@@ -41,6 +41,8 @@ VVTH vth 0 0
 CICAL ical 0 100p
 RICAL ical 0 1k
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
