@@ -60,6 +60,14 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - The first screen bench simulated the whole macro (about 3,100 devices) and cost 7 to 8 minutes a run, which put the 120 screen runs of CI near 16 core-hours. The screen bench now holds the 16 columns, the mirror, the sensor and the latch (about 2,250 devices). It plays the control block (precharge until test mode starts, then every enable low) and the row decoder, whose drivers hold every wordline at VSS in test mode. The typical bench still runs the whole macro, decoder and control included, through the same screen procedure.
 - The strobe is 250 ns wide, so its falling edge, the next threshold and the next column select fall within 1 ns of each other and the timestep recovers from them once.
 
+## Sensor bus at slow and cold
+
+At ss, 1.08 V, -40 C the operating point of the whole macro did not converge. Dynamic and true gmin stepping failed and source stepping ran for more than 15 minutes, so the read and checkerboard runs at that corner ended without a figure. Every block converges alone at that corner, but cal_mirror and leak_sensor together fail gmin stepping. With TM low nothing drives SBUS, because the input diode's header, the mirror and every column switch are off. The node is held by femtoamps of leakage and moves about 3 mV in 100 us from either rail, so each gmin step moves its solution. The clocked benches therefore start SBUS at VDD with .ic, written by tools/stimulus.py beside the array state. The macro then converges by dynamic gmin stepping, and the read bench gives 1.104 ns at slow, -40 C (schematic, `signoff sim ... read --corner slow --at temp=-40`). A power-down clamp on SBUS would give the node a state in the circuit, but it would add leakage to SBUS in test mode, where the off leakage is already over its budget.
+
+## Checkerboard step and solver
+
+Every clock and input edge is a PWL breakpoint after which ngspice restarts from a small step, so a 200 MHz cycle costs about 63 timepoints whatever the maximum step. The 1 ns maximum step bound only in the high phase of the 1 MHz read, where nothing switches. With a 10 ns maximum step a tt run has 6,242 timepoints instead of 7,202, and with KLU it costs 641 s of CPU instead of about 19 minutes. On 60 ns of the bench KLU cut the factor time from 8.5 to 2.8 s and the operating point from 51 to 26 s, with the same timepoints. The read bench also runs on KLU, with the same figures and timepoints as before. The power bench keeps the default solver, because with KLU and the 0 V meter in its supply the operating point fails at tt and ngspice falls back to a transient one. A trtol of 14 saved another 20 % on a 60 ns run, but a whole run at tt stopped at 1.469 us on 'timestep too small' at a clock edge, so trtol stays at its default. Gear integration took more timepoints (906 against 739 on 60 ns).
+
 ## Hold bench
 
 - A bench source on the instance's inner net (xcell.q) works in ngspice 45, but mismatch is drawn per instance, so both butterfly curves come from one instance. Each storage node has its own force source behind a resistor that is switched between 10 mohm and 1e15 ohm with alter.
@@ -83,4 +91,3 @@ The screen rows take about 120 runs (20 for the corners, temperatures and defect
 ## Open at the corners
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
-- At slow (ss, 1.08 V, -40 C) the operating point of the whole macro does not converge. Dynamic and true gmin stepping fail and source stepping runs for more than 15 minutes, so the read and checkerboard runs at that corner end without a figure. The same benches converge at every other corner and at slow, 125 C. The blocks have not yet been tried one at a time at this corner to find the node that holds it up.
