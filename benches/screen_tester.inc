@@ -119,4 +119,5 @@ while column < 16
   let column = column + 1
 end
 print flag_errors flags_read
+rusage time accept rejected
 .endc
