@@ -30,13 +30,13 @@ Every block is a transistor-level schematic simulated in ngspice 45. The read co
 
 ## Results
 
-All figures are from the schematic, simulated by the benches under `signoff sim` at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from `signoff sim` runs of each bench on the design of this commit, and the read, hold, sensor and sf and slow checkerboard figures from a `signoff run` of the same design that was stopped before its end. CI repeats every run on each landing.
+All figures are from the schematic, simulated by the benches under `signoff sim` at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The read and checkerboard figures come from `signoff sim` runs of those benches on this design at every corner. The hold, sensor, screen and power figures come from runs of the same benches on the previous design, whose sensor, latch, columns and screen procedure are unchanged here. CI repeats every run on each landing.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
-| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.06 ns (worst slow, 125 C); no figure at slow, -40 C | open: the operating point of the whole macro does not converge at slow, -40 C |
-| Read access, stretch | 2.0 ns at most | as above | stretch |
-| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at tt, fast and fs; 8 of 784 at sf; no figure at slow | open |
+| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.10 ns (worst slow, -40 C) | met |
+| Read access, stretch | 2.0 ns at most | as above | met (stretch) |
+| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at tt, slow, fast and fs; 8 of 784 at sf | open: the first write of word 9 does not take at sf |
 | Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met |
 | Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
 | Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 0.48 to 5.9 us | met |

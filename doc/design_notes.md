@@ -72,21 +72,32 @@ Every clock and input edge is a PWL breakpoint after which ngspice restarts from
 
 - A bench source on the instance's inner net (xcell.q) works in ngspice 45, but mismatch is drawn per instance, so both butterfly curves come from one instance. Each storage node has its own force source behind a resistor that is switched between 10 mohm and 1e15 ohm with alter.
 
-## First runs
+## Screen bench cost
 
-CPU time of one run on one core (schematic, `signoff sim`, tt unless named). The machine was loaded by other runs during most of them.
+The screen bench misses its plan of 2,000 timepoints a run. At tt, 25 C, defect on column 9, a run takes 3,403 accepted and 486 rejected timepoints and 259 to 281 s of analysis (ngspice's `rusage`, which the procedure now prints). Counted over its 40 strobes, each strobe costs about 44 timepoints in the 210 ns after its rising edge (the eleven forced PWL corners), about 30 from the falling edge, the VTH step and the recovery of SOUT up to 2 us, and about 8 in the 100 us dwell. The following was found in trial runs outside CI (`signoff sim` on a trial branch, schematic), none of which is in the design yet.
 
-| Bench | CPU | Timepoints |
-| --- | --- | --- |
-| hold | 0.25 s (ngspice) and 0.19 s (post) | two DC sweeps of 2 mV |
-| sensor | about 20 s | 406 in the settling transient |
-| read | 98 s, about half of it the operating point | 290 |
-| checkerboard | 19 min 18 s (tt), 19 min 46 s (fast) | 7,202 (tt) |
-| power | 3 min 49 s | 1,312 |
-| screen | 5 min 25 s (125 C, defect on column 9), about 4.9 min on average over the 16 runs at slow, fast, sf and fs | not counted |
-| typical | 20 min 58 s | 9,582 |
+- The decisions are slow because of kickback, not because of the latch. Fed from stiff sources the StrongARM resolves a 1 uV input in about 24 ns at tt. On the sensor, which drives SOUT through megohms, a strobe pulled SOUT from 0.69 V to about 0.2 V at tt, and the search finds the kicked level (threshold 0.530 V at tt, 25 C, against a static SOUT of 0.644 V).
+- The procedure reads FLAG 0.2 ns after the strobe falls. At tt, 25 C strobe 6 was still balanced 248 ns after its edge, FLAG read 0.95 V in a glitch of the SR latch at that moment and counted as 1, and the latch then held 0. Reading FLAG 100 ns later made the typical run stop on 'timestep too small' at the next column-select edge. Reading it 0.5 ns after the fall, and counting a strobe only where the latch had split, let the typical run finish, but FLAG again disagreed with the latch on one column strobe and the run had two flag errors.
+- A 25 by 25 um MIM capacitor (about 0.9 pF) on SOUT cut the kick to 3.5 mV at tt and 2.7 mV at ff, 125 C (2 mV is allowed), the decision at ff, 125 C came in about 45 ns, and the two calibrations on identical healthy columns gave equal thresholds at most corners. A threshold searched twice after opposite forced decisions still differed by 5.8 mV at ff, 125 C with the capacitor (8.4 mV without it).
+- Strobes of 100 and 150 ns, with fewer forced corners, cut a run to about 2,900 timepoints, but FLAG then disagreed with a clean latch decision on 6 and 12 strobes at fast and tt.
 
-The screen rows take about 120 runs (20 for the corners, temperatures and defect columns, 100 for the mismatch samples at fast), about 590 core-minutes, and the whole of `signoff run` about 755 core-minutes. On 8 cores that projects CI to about 110 minutes, with the typical run last, against the plan's 60 and the aim of 30. The timepoints of a screen run are set by its 40 strobes, each of which the latch must be seen to decide, so the next cut has to come from the cost of a strobe or from the device count of the screen bench.
+The cure is the sensor output that holds against the latch, and a strobe read after the latch has split. Until then the screen runs cost about 4 to 6 minutes each.
+
+## CPU by bench
+
+CPU time of one run on one core (schematic, `signoff sim`). The machine was loaded by other runs during most of them, so timepoints compare better than seconds.
+
+| Bench | Runs in `signoff run` | CPU a run | Timepoints | Core-minutes |
+| --- | --- | --- | --- | --- |
+| hold | 100 | 0.25 s (ngspice) and 0.19 s (post) | two DC sweeps of 2 mV | 1 |
+| sensor | 10 | about 20 s | 406 in the settling transient | 4 |
+| read | 10 | 57 to 79 s on KLU (slow, -40 C the most) | 276 to 308 | 12 |
+| checkerboard | 5 | 639 to 678 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 55 |
+| power | 1 | 235 to 245 s | 1,312 | 4 |
+| screen | 120 | 259 to 281 s at tt, 25 C; about 256 s at fast, 125 C; about 4.9 min on average over the earlier corner runs | 3,403 (tt, 25 C), 3,440 (fast, 125 C) | about 540 |
+| typical | 1 | 1,290 s (tt, beside a whole CI run) | 9,659 | 22 |
+
+That is about 635 core-minutes for the whole `signoff run`, against the 240 that the budget allows, and a single run of about 21 minutes (typical), over the 20 minutes allowed. The screen's 120 runs are 85 % of it.
 
 ## Open at the corners
 
