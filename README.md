@@ -30,7 +30,7 @@ Every block is a transistor-level schematic simulated in ngspice 45. The read co
 
 ## Results
 
-All figures are from the schematic, simulated by the benches under `signoff sim` at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The read and checkerboard figures come from `signoff sim` runs of those benches on this design at every corner. The hold, sensor, screen and power figures come from runs of the same benches on the previous design, whose sensor, latch, columns and screen procedure are unchanged here. CI repeats every run on each landing.
+All figures are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this design. CI repeats every run on each landing.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ All figures are from the schematic, simulated by the benches under `signoff sim`
 | Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
 | Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 0.48 to 5.9 us | met |
 | Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong in all 20 runs | met |
-| Screen in 50 mismatch samples at fast | 0 wrong flags | 0, 8, 1, 2 and 1 wrong flags in the first five samples at 125 C | open: column leakage spread |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 48 samples at 25 C; 1 to 8 wrong flags in 27 of 47 samples at 125 C; 5 runs stop on timestep too small | open: column leakage spread |
 | Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
 | Model against transistors, sequencer, flow, drawn column | | not built yet | open |

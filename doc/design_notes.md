@@ -94,11 +94,13 @@ CPU time of one run on one core (schematic, `signoff sim`). The machine was load
 | read | 10 | 57 to 79 s on KLU (slow, -40 C the most) | 276 to 308 | 12 |
 | checkerboard | 5 | 639 to 678 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 55 |
 | power | 1 | 235 to 245 s | 1,312 | 4 |
-| screen | 120 | 259 to 281 s at tt, 25 C; about 256 s at fast, 125 C; about 4.9 min on average over the earlier corner runs | 3,403 (tt, 25 C), 3,440 (fast, 125 C) | about 540 |
-| typical | 1 | 1,290 s (tt, beside a whole CI run) | 9,659 | 22 |
+| screen | 120 | 279 to 351 s over the 20 corner runs of CI | 3,278 to 3,666 | about 600 |
+| typical | 1 | 1,201 s in CI, 1,290 s beside a CI run | 9,659 | 20 |
 
-That is about 635 core-minutes for the whole `signoff run`, against the 240 that the budget allows, and a single run of about 21 minutes (typical), over the 20 minutes allowed. The screen's 120 runs are 85 % of it.
+The whole `.ci/run` took about 106 minutes on 8 cores, of which `signoff run` took 6,326 s of wall time and 42,137 s of user CPU (702 core-minutes), against the 240 that the budget allows. The typical run, about 20 minutes, is the longest single run, and it starts only after every screen run has started, so it sets the end of CI. The screen's 120 runs are about 85 % of the CPU.
 
 ## Open at the corners
+
+- In the mismatch run at fast, 5 of 100 screen runs (125 C samples 34, 38 and 47, 25 C samples 40 and 43) stop on 'timestep too small' at node tm, at 3.9045 ms, where the procedure resumes after reading strobe 38 and alters VTH. ngspice then returns to the control loop, which reads strobes 38 and 39 from the last saved point. signoff voids such a run, so those samples give no figure. The strobe handling is to be reworked with the sensor's output stage.
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
