@@ -4,26 +4,29 @@ VVTH vth_tester 0 dc 0
 RVTH vth_tester vth 10k
 CVTH vth 0 1p
 
-* the defect: idef out of one read bitline while that bitline stands above 0.1 V
+* the defect: idef out of one read bitline while that bitline stands above 0.1 V. a tolerance
+* selects the column, because == between a substituted parameter and a typed number fails
+* for some columns in ngspice 45
 .param defect_column=9 idef=16n
 .csparam defect=defect_column
+.csparam defect_set={idef}
 .csparam supply={vdd}
-BDEF0 xdut.xcol0.rbl 0 I={idef}*tanh(max(v(xdut.xcol0.rbl),0)/0.05)*({defect_column}==0)
-BDEF1 xdut.xcol1.rbl 0 I={idef}*tanh(max(v(xdut.xcol1.rbl),0)/0.05)*({defect_column}==1)
-BDEF2 xdut.xcol2.rbl 0 I={idef}*tanh(max(v(xdut.xcol2.rbl),0)/0.05)*({defect_column}==2)
-BDEF3 xdut.xcol3.rbl 0 I={idef}*tanh(max(v(xdut.xcol3.rbl),0)/0.05)*({defect_column}==3)
-BDEF4 xdut.xcol4.rbl 0 I={idef}*tanh(max(v(xdut.xcol4.rbl),0)/0.05)*({defect_column}==4)
-BDEF5 xdut.xcol5.rbl 0 I={idef}*tanh(max(v(xdut.xcol5.rbl),0)/0.05)*({defect_column}==5)
-BDEF6 xdut.xcol6.rbl 0 I={idef}*tanh(max(v(xdut.xcol6.rbl),0)/0.05)*({defect_column}==6)
-BDEF7 xdut.xcol7.rbl 0 I={idef}*tanh(max(v(xdut.xcol7.rbl),0)/0.05)*({defect_column}==7)
-BDEF8 xdut.xcol8.rbl 0 I={idef}*tanh(max(v(xdut.xcol8.rbl),0)/0.05)*({defect_column}==8)
-BDEF9 xdut.xcol9.rbl 0 I={idef}*tanh(max(v(xdut.xcol9.rbl),0)/0.05)*({defect_column}==9)
-BDEF10 xdut.xcol10.rbl 0 I={idef}*tanh(max(v(xdut.xcol10.rbl),0)/0.05)*({defect_column}==10)
-BDEF11 xdut.xcol11.rbl 0 I={idef}*tanh(max(v(xdut.xcol11.rbl),0)/0.05)*({defect_column}==11)
-BDEF12 xdut.xcol12.rbl 0 I={idef}*tanh(max(v(xdut.xcol12.rbl),0)/0.05)*({defect_column}==12)
-BDEF13 xdut.xcol13.rbl 0 I={idef}*tanh(max(v(xdut.xcol13.rbl),0)/0.05)*({defect_column}==13)
-BDEF14 xdut.xcol14.rbl 0 I={idef}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)*({defect_column}==14)
-BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*({defect_column}==15)
+BDEF0 xdut.xcol0.rbl 0 I={idef}*tanh(max(v(xdut.xcol0.rbl),0)/0.05)*(abs({defect_column}-0)<0.5)
+BDEF1 xdut.xcol1.rbl 0 I={idef}*tanh(max(v(xdut.xcol1.rbl),0)/0.05)*(abs({defect_column}-1)<0.5)
+BDEF2 xdut.xcol2.rbl 0 I={idef}*tanh(max(v(xdut.xcol2.rbl),0)/0.05)*(abs({defect_column}-2)<0.5)
+BDEF3 xdut.xcol3.rbl 0 I={idef}*tanh(max(v(xdut.xcol3.rbl),0)/0.05)*(abs({defect_column}-3)<0.5)
+BDEF4 xdut.xcol4.rbl 0 I={idef}*tanh(max(v(xdut.xcol4.rbl),0)/0.05)*(abs({defect_column}-4)<0.5)
+BDEF5 xdut.xcol5.rbl 0 I={idef}*tanh(max(v(xdut.xcol5.rbl),0)/0.05)*(abs({defect_column}-5)<0.5)
+BDEF6 xdut.xcol6.rbl 0 I={idef}*tanh(max(v(xdut.xcol6.rbl),0)/0.05)*(abs({defect_column}-6)<0.5)
+BDEF7 xdut.xcol7.rbl 0 I={idef}*tanh(max(v(xdut.xcol7.rbl),0)/0.05)*(abs({defect_column}-7)<0.5)
+BDEF8 xdut.xcol8.rbl 0 I={idef}*tanh(max(v(xdut.xcol8.rbl),0)/0.05)*(abs({defect_column}-8)<0.5)
+BDEF9 xdut.xcol9.rbl 0 I={idef}*tanh(max(v(xdut.xcol9.rbl),0)/0.05)*(abs({defect_column}-9)<0.5)
+BDEF10 xdut.xcol10.rbl 0 I={idef}*tanh(max(v(xdut.xcol10.rbl),0)/0.05)*(abs({defect_column}-10)<0.5)
+BDEF11 xdut.xcol11.rbl 0 I={idef}*tanh(max(v(xdut.xcol11.rbl),0)/0.05)*(abs({defect_column}-11)<0.5)
+BDEF12 xdut.xcol12.rbl 0 I={idef}*tanh(max(v(xdut.xcol12.rbl),0)/0.05)*(abs({defect_column}-12)<0.5)
+BDEF13 xdut.xcol13.rbl 0 I={idef}*tanh(max(v(xdut.xcol13.rbl),0)/0.05)*(abs({defect_column}-13)<0.5)
+BDEF14 xdut.xcol14.rbl 0 I={idef}*tanh(max(v(xdut.xcol14.rbl),0)/0.05)*(abs({defect_column}-14)<0.5)
+BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*(abs({defect_column}-15)<0.5)
 
 * gear integration: the trapezoidal rule stopped on 'timestep too small' at strobe edges
 .option method=gear
@@ -31,6 +34,8 @@ BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*({defect_
 .control
 set num_threads=1
 save v(flag) v(vth)
+save @bdef0[i] @bdef1[i] @bdef2[i] @bdef3[i] @bdef4[i] @bdef5[i] @bdef6[i] @bdef7[i]
+save @bdef8[i] @bdef9[i] @bdef10[i] @bdef11[i] @bdef12[i] @bdef13[i] @bdef14[i] @bdef15[i]
 
 * the latch sets FLAG on the side of more column current; sensor_sign is +1 where
 * sout rises with current
@@ -40,6 +45,7 @@ let step = supply/4096
 let flags = vector(16)*0
 let unresolved = 0
 let failed = 0
+let defect_amps = 0
 
 * search on column 1 first, then column 0, both with ICAL applied
 let low = 0
@@ -47,7 +53,9 @@ let high = supply
 let vstart = (low+high)/2
 alter vvth dc = $&vstart
 let k = 0
-let next = strobe_0 + 0.2502u
+* FLAG is read at the strobe's corner 40 ns before it falls, and VTH moves at once while the
+* latch holds its decision; reading after the fall caught the SR latch in numerical glitches
+let next = strobe_0 + read_delay - 1n
 stop when time > $&next
 tran 0.5u $&screen_end 0 20u
 while k < strobe_count
@@ -85,6 +93,11 @@ while k < strobe_count
   else
     let column = k - 2*search_strobes
     let flags[column] = over
+    if abs(column-defect) < 0.5
+      let last = length(time)-1
+      let defect_amps = @bdef0[i][last]+@bdef1[i][last]+@bdef2[i][last]+@bdef3[i][last]+@bdef4[i][last]+@bdef5[i][last]+@bdef6[i][last]+@bdef7[i][last]
+      let defect_amps = defect_amps+@bdef8[i][last]+@bdef9[i][last]+@bdef10[i][last]+@bdef11[i][last]+@bdef12[i][last]+@bdef13[i][last]+@bdef14[i][last]+@bdef15[i][last]
+    end
     if abs(level-half) < supply/4
       let unresolved = unresolved + 1
     end
@@ -93,10 +106,10 @@ while k < strobe_count
 
   let k = k + 1
   if k < strobe_count
-    let next = strobe_$&k + 0.2502u
+    alter vvth dc = $&vnext
+    let next = strobe_$&k + read_delay - 1n
     delete all
     stop when time > $&next
-    alter vvth dc = $&vnext
     resume
   end
 end
@@ -110,8 +123,15 @@ let flag_errors = wrong + unresolved
 if failed > 0
   let flag_errors = 16
 end
+
+* a defect source that does not flow at its column voids the screen
+if defect_amps < 0.9*defect_set
+  echo "defect current at column $&defect is $&defect_amps A, not the set one"
+  let flag_errors = 16
+end
 let flags_read = 16
-print threshold_a threshold_b
+let defect_na = defect_amps*1e9
+print threshold_a threshold_b defect_na
 let column = 0
 while column < 16
   let value = flags[column]

@@ -119,6 +119,15 @@ C {devices/lab_pin.sym} 500 70 0 1 {name=l57 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l59 sig_type=std_logic lab=TMB}
 C {devices/lab_pin.sym} 500 100 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 820 100 0 0 {name=CH
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X}
+T {2 pF hold: a strobe takes about 3.6 fC from each latch input, 120 mV on the bare megohm node and under 2 mV here, and sout still settles within the dwell} 860 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l61 sig_type=std_logic lab=SOUT}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -500 760 0 0 {name=p1 lab=SBUS}
 C {devices/iopin.sym} -500 790 0 0 {name=p2 lab=SOUT}
 C {devices/iopin.sym} -500 820 0 0 {name=p3 lab=TM}

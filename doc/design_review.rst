@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 11 to 13). Each case below changed the plan. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17). Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -63,16 +63,51 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A 10:1 mirror of long-channel devices in strong inversion. The ICAL pin carries 100 pF in the benches.
      - ``mirror_ratio`` printed by the sensor bench, ``screen`` rows.
    * - 11
+     - The StrongARM kicks its high-impedance input. At tt, 25 C, with one column and 80 nA on ICAL, SOUT falls from 0.644 V to about 0.46 V during a strobe, FLAG sets only at VTH 120 mV below the static SOUT, and the screen's threshold there is 0.535 V.
+     - serious
+     - A 2 pF MIM capacitor (36 by 36 um) holds SOUT. A strobe takes about 3.6 fC from each latch input, which moved the bare node by 123 mV at tt, 25 C and now moves it by 1.8 mV. Settling from a bitline at VDD grew to 62 us at worst, inside the 100 us dwell. The specification's push-pull output stage is not built (row 13).
+     - ``sensor_settle`` at every corner. The kick was measured on the sensor and latch alone, outside CI (design notes, "Sensor"); no bench in CI prints it yet.
+   * - 12
+     - Decisions are not reproducible. At fast, 125 C the runs with the defect on column 0 and on column 9 are one circuit during the search on column 1, yet threshold B came out 0.38269 and 0.37238 V.
+     - serious
+     - The cause was numerical. At the screen's 20 us maximum step ngspice drops every breakpoint within 1 ns of the current time, so the 50 and 100 ps tester edges and the first strobe corners were stepped over, and a 1 to 2 ns step across the strobe's fall could flip the SR latch. The tester edges are now 2 ns, the strobe's corners 4 ns or more apart, and FLAG is read at a corner 40 ns before the fall. At fast, 125 C four strobe timings now give the same thresholds to the last bit. At slow, 25 C the two calibrations on identical columns still differ by 13 mV, the same in two timings; its cause is open (design notes).
+     - ``screen`` rows. The short bench that searches one current twice after opposite decisions is not built yet.
+   * - 13
+     - The sensor has one gain stage, and its slope is proportional to absolute temperature. At ss, 1.08 V, -40 C it gives 37 mV per doubling up to 32 nA and 32.7 mV from 32 to 64 nA.
+     - serious
+     - Not built yet: the specification's two push-pull inverter gain stages with the tuning transistor.
+     - ``sensor_gain_stages`` in the pending list.
+   * - 14
+     - Two counts cannot fail. ``screen.flags_read`` is set to 16 in the tester procedure, and ``checkerboard.bits_read`` is 16 times the lines of the plan.
+     - serious
+     - Not fixed yet: count the decided strobes and the sampled bits.
+     - Open.
+   * - 15
+     - The column-to-column leakage spread is two and a half times its budget. At fast, 125 C one sigma of the difference of two healthy columns is 4.1 nA against 1.6 nA, and samples give 1 to 8 wrong flags.
+     - serious
+     - Not fixed yet: a study of the levers (bitline bias, read-stack geometry and order, judging against the mean of both calibrations, precharge leakage), reviewed before it is built.
+     - ``screen_mismatch`` in the pending list.
+   * - 16
+     - CI is at its cut-off. The whole ``.ci/run`` took 106 to 115 minutes on 8 cores (about 700 core-minutes) against the 30-minute aim and the 120-minute cut-off.
+     - serious
+     - Not met yet. The screen strobe was cut from about 85 to about 70 timepoints, which is not enough.
+     - CPU by bench in the design notes.
+   * - 17
+     - The defect source is absent on some columns. It picked its column with ``==`` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for 3, 6, 7 and 15, so a 16 nA defect there never flowed.
+     - serious
+     - The sources compare with a tolerance (``abs(defect_column - n) < 0.5``). The procedure reads the defect current at its column's strobe, prints it as ``defect_na``, and counts 16 wrong flags when it is under 90 % of ``idef``.
+     - ``screen`` rows, and a screen run with the defect on each of the 16 columns at fs, 125 C (design notes).
+   * - 18
      - Fast, 1.32 V, 125 C, CLK at 1 MHz: RBL floats for the whole high phase, 15 leaky cells pull it through the sense trip point in 300 to 470 ns, and the latch passes a wrong bit to Q. Every read row runs at 200 MHz.
      - serious
      - The wordline, REN and WEN end after a replica read delay, not at the falling clock edge, and precharge returns at once.
      - ``checkerboard`` bench: word 0 at 0 under 15 words at 1, read with a 1 MHz clock, at every corner.
-   * - 12
+   * - 19
      - After the search the tester removes the 80 nA and strobes column 1 100 us later, while the 100 pF pin still feeds 3.4 nA through the mirror. Charging the pin from 0 takes longer than the planned 0.5 ms.
      - serious
      - The tester drives ICAL to VSS when it removes the current, and applies ICAL at least 1.5 ms before the first search. Both searches run with ICAL applied, before any column is strobed.
      - ``screen`` and ``typical`` benches, with 100 pF on ICAL and the clamp to VSS.
-   * - 13
+   * - 20
      - The 256 mV search had no defined start, and SOUT is not a pin. A centred window in the benches hides a toggle point that lies outside it on silicon.
      - serious
      - The search covers VSS to VDD in 12 binary strobes (VDD/4096 steps). A search that ends at either limit is a failed calibration.

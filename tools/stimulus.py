@@ -178,11 +178,19 @@ class ScreenSchedule:
 
     DWELL = 100e-6
     PITCH = 100e-6
-    HOLD = 0.251e-6
     STROBES = 12
-    STROBE_WIDTH = 0.25e-6
-    STROBE_EDGE = 100e-12
     ICAL_AMPS = 80e-9
+
+    # the latch decides within 30 ns with 1 mV at its input. FLAG is read and VTH moved 40 ns
+    # before the strobe falls, so VTH has settled before the latch resets
+    STROBE_WIDTH = 80e-9
+    SETTLE_CORNERS = 3
+    READ_BEFORE_FALL = 40e-9
+
+    # tester edges on TM, TSEL and STB. With the 20 us maximum step of the screen, ngspice
+    # drops any breakpoint that lies within 1 ns of the current time, so faster edges or
+    # closer corners are stepped over
+    TESTER_EDGE = 2e-9
 
     def __init__(self, start):
         self.start = start
@@ -190,17 +198,17 @@ class ScreenSchedule:
         self.strobes = []
         search_b = start + self.DWELL
         self.strobes += [search_b + k * self.PITCH for k in range(self.STROBES)]
-        column_0 = search_b + (self.STROBES - 1) * self.PITCH + self.HOLD
+        column_0 = search_b + (self.STROBES - 1) * self.PITCH + self.STROBE_WIDTH
         self.tsel.append((column_0, 0))
         search_a = column_0 + self.DWELL
         self.strobes += [search_a + k * self.PITCH for k in range(self.STROBES)]
-        self.ical_off = search_a + (self.STROBES - 1) * self.PITCH + self.HOLD
+        self.ical_off = search_a + (self.STROBES - 1) * self.PITCH + self.STROBE_WIDTH
         self.strobes.append(self.ical_off + self.DWELL)
         for column in range(1, 16):
-            change = self.strobes[-1] + self.HOLD
+            change = self.strobes[-1] + self.STROBE_WIDTH
             self.tsel.append((change, column))
             self.strobes.append(change + self.DWELL)
-        self.end = self.strobes[-1] + self.HOLD
+        self.end = self.strobes[-1] + self.STROBE_WIDTH
 
     def _column_pwl(self, level_of):
         """PWL points of a line whose level follows the selected column."""
@@ -210,7 +218,7 @@ class ScreenSchedule:
         for at, column in self.tsel:
             new = level_of(column)
             if new != level:
-                points.append(f"{at:.9e} {vdd if level else 0} {at + EDGE:.9e} {vdd if new else 0}")
+                points.append(f"{at:.9e} {vdd if level else 0} {at + self.TESTER_EDGE:.9e} {vdd if new else 0}")
                 level = new
         return " ".join(points)
 
@@ -225,7 +233,7 @@ class ScreenSchedule:
 
     def sources(self):
         vdd = "{vdd}"
-        lines = [f"VTM tm_tester 0 pwl(0 0 {self.start:.9e} 0 {self.start + EDGE:.9e} {vdd})",
+        lines = [f"VTM tm_tester 0 pwl(0 0 {self.start:.9e} 0 {self.start + self.TESTER_EDGE:.9e} {vdd})",
                  f"RTM tm_tester tm {SOURCE_OHMS}"]
         for bit in range(4):
             points = self._column_pwl(lambda column: (column >> bit) & 1)
@@ -233,12 +241,14 @@ class ScreenSchedule:
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
         for at in self.strobes:
-            # extra corners after the rising edge hold the timestep to a few percent of the
-            # elapsed time while the latch decides; without them ngspice steps over the decision
-            # in one 50 ns step and the outcome follows the integration settings
-            settle = "".join(f" {at + self.STROBE_EDGE * 2 ** k:.9e} {vdd}" for k in range(1, 12))
+            # corners 4, 8 and 16 ns after the rising edge hold the timestep to a tenth of
+            # the time since the last corner while the latch decides, and a corner at the
+            # read lands a timepoint on it; without them ngspice can step over the decision
+            edge = self.TESTER_EDGE
+            settle = "".join(f" {at + edge + 4e-9 * 2 ** k:.9e} {vdd}" for k in range(self.SETTLE_CORNERS))
             fall = at + self.STROBE_WIDTH
-            points.append(f"{at:.9e} 0 {at + self.STROBE_EDGE:.9e} {vdd}{settle} {fall:.9e} {vdd} {fall + self.STROBE_EDGE:.9e} 0")
+            read = fall - self.READ_BEFORE_FALL
+            points.append(f"{at:.9e} 0 {at + edge:.9e} {vdd}{settle} {read:.9e} {vdd} {fall:.9e} {vdd} {fall + edge:.9e} 0")
         lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
         lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
 
@@ -254,6 +264,7 @@ class ScreenSchedule:
         lines.append(f".csparam screen_end={self.end:.9e}")
         lines.append(f".csparam search_strobes={self.STROBES}")
         lines.append(f".csparam strobe_count={len(self.strobes)}")
+        lines.append(f".csparam read_delay={self.STROBE_WIDTH - self.READ_BEFORE_FALL:.9e}")
         lines += [f".csparam strobe_{k}={at:.9e}" for k, at in enumerate(self.strobes)]
         return lines
 

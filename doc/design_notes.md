@@ -48,17 +48,36 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units are 15 segments of 0.3/10 um.
 - The mirror leaks 0.21 nA into SBUS at ICAL = 0, ff, 125 C, because long NMOS are near threshold at zero gate voltage.
 - The sensor bench reports 0.97 nA of off leakage from the mirror and 16 switches at fast, 125 C, over the 0.5 nA budget. How it splits between the two has not been measured.
+- The StrongARM takes about 3.6 fC from each input as it strobes, and SOUT is driven through megohms. On the sensor and latch alone, with 40 nA into SBUS, a strobe pulled SOUT down by 123 mV at tt, 25 C and by 60 mV at ff, 125 C, and the search found the kicked level. A 2 pF MIM capacitor (36 by 36 um) on SOUT holds the dip to 1.8 mV at tt, 25 C (0.94 pF gave 3.6 mV). The settling from a bitline at VDD grew from 0.48 to 5.9 us to 10.2 to 62.2 us, worst at slow, 125 C (sensor bench, `signoff sim ... sensor`), inside the 100 us dwell. A push-pull output stage would hold SOUT without slowing it, but it is not built (see the pending list).
 - With a 2 ns maximum step ngspice flipped 0.5 mV latch decisions. The latch benches use 20 to 50 ps around the strobe edge.
 - The SR latch came out of the operating point with FLAG and FLAGB both at 0.6 V, drawing 33 uA. Every bench sets them with .ic.
 - 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail give 0.36 to 0.48 mV rms.
 
 ## Screen search
 
-- Strobes 2 us apart gave search results that moved by 35 to 50 mV between integration settings (trapezoidal, Gear, rshunt). The StrongARM decides within tens of nanoseconds at low input common mode (up to 150 ns at ff, 125 C), and after the strobe edge ngspice took a single step of about 50 ns, so the decision was never resolved and its outcome followed the integration settings. The strobe now carries eleven extra PWL corners, 0.2 ns to 205 ns after its rising edge, which hold the timestep to a fraction of the elapsed time while the latch decides. With Gear integration both calibrations on identical healthy columns then agree within 5 mV at tt (screen runs at tt, 25 and 125 C, defect on columns 0 and 9), and the four runs give no flag error.
 - With the trapezoidal rule the screen and typical runs stopped on 'timestep too small' at strobe and clock edges. The screen procedure sets Gear integration.
 - Search strobes and column strobes are 100 us apart, so every strobe starts from the same settled state of SOUT and of the latch's integrating nodes.
 - The first screen bench simulated the whole macro (about 3,100 devices) and cost 7 to 8 minutes a run, which put the 120 screen runs of CI near 16 core-hours. The screen bench now holds the 16 columns, the mirror, the sensor and the latch (about 2,250 devices). It plays the control block (precharge until test mode starts, then every enable low) and the row decoder, whose drivers hold every wordline at VSS in test mode. The typical bench still runs the whole macro, decoder and control included, through the same screen procedure.
-- The strobe is 250 ns wide, so its falling edge, the next threshold and the next column select fall within 1 ns of each other and the timestep recovers from them once.
+
+## Breakpoints at a 20 us step
+
+ngspice drops every breakpoint that lies within a minimum distance of the current time, and that distance is 5e-5 of the maximum step, 1 ns in the screen's transient. The tester's edges (50 ps on TM and TSEL, 100 ps on STB) and the first corners that were meant to hold the timestep during a decision (0.2, 0.4 and 0.8 ns after the strobe) were therefore stepped over, often in a single step of 1 to 2 ns across a whole edge. On the sensor and latch alone at tt, 25 C (scratch decks outside CI), such a step across the strobe's fall set FLAG from 0 to 1.04 V, and a search read 0.2 ns after the fall ended 31 mV above the level that the same run finds at reltol 1e-5. Run with a 20 ps step at reltol 1e-5, the latch holds FLAG through falls of 0.1 to 10 ns, so these flips are numerical. The five mismatch runs that had stopped on 'timestep too small' (fast, 125 C samples 34, 38 and 47, 25 C samples 40 and 43) stopped at a strobe's fall, at node stb.
+
+The tester's edges are now 2 ns, the strobe carries corners 4, 8 and 16 ns after its rising edge and one 40 ns before its fall, FLAG is read at that corner while STB is high, VTH moves at once, and TSEL changes as the strobe falls. The strobe is 80 ns wide, since the latch decides within 30 ns with 1 mV at its input (tt and slow at 25 C, slow and fast at 125 C). The five decks above, rerun with this stimulus and the 2 pF hold (ngspice on the signoff decks, outside signoff), finish with no wrong flag.
+
+Strobe timings tried on the screen bench (`signoff sim`, schematic, with the 2 pF hold; thresholds A and B in V, defect on column 0 at fast, 125 C):
+
+| Strobe | Corners | FLAG read | Timepoints | A, B at fast, 125 C |
+| --- | --- | --- | --- | --- |
+| 250 ns | 6, to 130 ns | 10 ns before the fall, VTH moved after it | 3,717 to 3,841 | (defect on column 9) 0.42394, 0.42394 |
+| 250 ns | 6, to 130 ns | 10 ns before the fall | 3,659 to 3,709 | 0.46422, 0.42394 |
+| 100 ns | 4 | 10 ns before the fall | 3,167 to 3,297 | 0.46422, 0.42394 |
+| 60 ns | 3 | 10 ns before the fall | 2,622 to 3,023 | 0.46422, 0.42394 |
+| 80 ns (chosen) | 3 | 40 ns before the fall | 2,711 to 3,147 | 0.46422, 0.42394 |
+| 60 ns | none | 10 ns before the fall | 2,549 to 2,583 | 0.47808, 0.42297 |
+| 60 and 40 ns | 3 | at the fall | stopped on 'timestep too small' at stb, or 1 wrong flag | |
+
+With the corners the thresholds agree to the last bit between timings. At tt both calibrations on identical healthy columns give the same threshold (0.63853 V at 25 C, 0.44839 V at 125 C), where the earlier strobe gave 0.53013 and 0.53452 V. KLU in place of the default solver gives the same thresholds to the last bit (tt, 25 C and ff, 125 C, defect on column 0) with 3 and 10 % less CPU, so the screen bench now uses KLU. The mismatch sample at fast, 125 C with seed 34 gives 0.43167 and 0.42491 V in three timings. Without corners, or with VTH moved at the fall itself, decisions again follow the step history.
 
 ## Sensor bus at slow and cold
 
@@ -74,14 +93,13 @@ Every clock and input edge is a PWL breakpoint after which ngspice restarts from
 
 ## Screen bench cost
 
-The screen bench misses its plan of 2,000 timepoints a run. At tt, 25 C, defect on column 9, a run takes 3,403 accepted and 486 rejected timepoints and 259 to 281 s of analysis (ngspice's `rusage`, which the procedure now prints). Counted over its 40 strobes, each strobe costs about 44 timepoints in the 210 ns after its rising edge (the eleven forced PWL corners), about 30 from the falling edge, the VTH step and the recovery of SOUT up to 2 us, and about 8 in the 100 us dwell. The following was found in trial runs outside CI (`signoff sim` on a trial branch, schematic), none of which is in the design yet.
+The screen bench misses its plan of 2,000 timepoints a run. Two attempts are recorded.
 
-- The decisions are slow because of kickback, not because of the latch. Fed from stiff sources the StrongARM resolves a 1 uV input in about 24 ns at tt. On the sensor, which drives SOUT through megohms, a strobe pulled SOUT from 0.69 V to about 0.2 V at tt, and the search finds the kicked level (threshold 0.530 V at tt, 25 C, against a static SOUT of 0.644 V).
-- The procedure reads FLAG 0.2 ns after the strobe falls. At tt, 25 C strobe 6 was still balanced 248 ns after its edge, FLAG read 0.95 V in a glitch of the SR latch at that moment and counted as 1, and the latch then held 0. Reading FLAG 100 ns later made the typical run stop on 'timestep too small' at the next column-select edge. Reading it 0.5 ns after the fall, and counting a strobe only where the latch had split, let the typical run finish, but FLAG again disagreed with the latch on one column strobe and the run had two flag errors.
-- A 25 by 25 um MIM capacitor (about 0.9 pF) on SOUT cut the kick to 3.5 mV at tt and 2.7 mV at ff, 125 C (2 mV is allowed), the decision at ff, 125 C came in about 45 ns, and the two calibrations on identical healthy columns gave equal thresholds at most corners. A threshold searched twice after opposite forced decisions still differed by 5.8 mV at ff, 125 C with the capacitor (8.4 mV without it).
-- Strobes of 100 and 150 ns, with fewer forced corners, cut a run to about 2,900 timepoints, but FLAG then disagreed with a clean latch decision on 6 and 12 strobes at fast and tt.
+The first, on a trial branch that was not merged, started from 3,403 accepted timepoints at tt, 25 C (eleven forced corners in the 210 ns after each rising edge cost about 44 timepoints, the fall, the VTH step and the recovery of SOUT about 30, and the dwell about 8). It found that the kick of the latch on SOUT made decisions slow. A 0.9 pF MIM capacitor on SOUT cut the kick to 3.5 mV at tt and 2.7 mV at ff, 125 C, and strobes of 100 and 150 ns with fewer corners cut a run to about 2,900 timepoints, but FLAG, read 0.2 to 0.5 ns after the fall, then disagreed with the latch on 6 and 12 strobes at fast and tt.
 
-The cure is the sensor output that holds against the latch, and a strobe read after the latch has split. Until then the screen runs cost about 4 to 6 minutes each.
+The second is in the design. The kick is held by the 2 pF capacitor on SOUT, the edges and corners keep clear of the dropped breakpoints, FLAG is read while STB is high, and the strobe is 80 ns wide with three corners (see "Breakpoints at a 20 us step"). A run now takes 2,711 to 3,147 timepoints over the corners, temperatures and mismatch samples tried. Counted on the 250 ns strobe, a strobe cost 14 timepoints in its first 10 ns, 32 across the corners, 19 in its fall and 21 in the recovery to the 20 us step over the dwell. The 80 ns strobe with three corners leaves about 70 a strobe. Without the corners a run takes about 2,570, and the thresholds move by up to 14 mV.
+
+Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
 ## CPU by bench
 
@@ -101,6 +119,6 @@ The whole `.ci/run` took about 106 minutes on 8 cores, of which `signoff run` to
 
 ## Open at the corners
 
-- In the mismatch run at fast, 5 of 100 screen runs (125 C samples 34, 38 and 47, 25 C samples 40 and 43) stop on 'timestep too small' at node tm, at 3.9045 ms, where the procedure resumes after reading strobe 38 and alters VTH. ngspice then returns to the control loop, which reads strobes 38 and 39 from the last saved point. signoff voids such a run, so those samples give no figure. The strobe handling is to be reworked with the sensor's output stage.
+- At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) give 0.79326 V on column 0 and 0.78034 V on column 1, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike, so the difference is in the circuit or the schedule, not in the step history. At slow, 125 C they are 1.1 mV apart, and at tt (25 and 125 C), fast, 125 C, sf, 25 C and fs, 125 C they are equal. The flags are right. The ICAL pin is settled from the start (the operating point includes its 80 nA), so that is not the cause. The cause has not been found yet.
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
