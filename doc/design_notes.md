@@ -79,6 +79,10 @@ Strobe timings tried on the screen bench (`signoff sim`, schematic, with the 2 p
 
 With the corners the thresholds agree to the last bit between timings. At tt both calibrations on identical healthy columns give the same threshold (0.63853 V at 25 C, 0.44839 V at 125 C), where the earlier strobe gave 0.53013 and 0.53452 V. KLU in place of the default solver gives the same thresholds to the last bit (tt, 25 C and ff, 125 C, defect on column 0) with 3 and 10 % less CPU, so the screen bench now uses KLU. The mismatch sample at fast, 125 C with seed 34 gives 0.43167 and 0.42491 V in three timings. Without corners, or with VTH moved at the fall itself, decisions again follow the step history.
 
+## Defect on every column
+
+The defect sources once picked their column with `==` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for some columns (3, 6, 7 and 15), so a defect there never flowed. They now compare with a tolerance, and the procedure reads the defect current at its column's strobe, prints it as `defect_na` and counts 16 wrong flags when it is under 90 % of `idef`. The screen bench run with the defect on each of the 16 columns at fs, 125 C (`signoff sim ... screen --corner fs --at temp=125 --at defect_column=0,...,15`, schematic, before the bench moved to KLU) reads 16 nA at the defect's column and no wrong flag in every run, at 2,974 to 3,103 timepoints and 253 to 287 s each.
+
 ## Sensor bus at slow and cold
 
 At ss, 1.08 V, -40 C the operating point of the whole macro did not converge. Dynamic and true gmin stepping failed and source stepping ran for more than 15 minutes, so the read and checkerboard runs at that corner ended without a figure. Every block converges alone at that corner, but cal_mirror and leak_sensor together fail gmin stepping. With TM low nothing drives SBUS, because the input diode's header, the mirror and every column switch are off. The node is held by femtoamps of leakage and moves about 3 mV in 100 us from either rail, so each gmin step moves its solution. The clocked benches therefore start SBUS at VDD with .ic, written by tools/stimulus.py beside the array state. The macro then converges by dynamic gmin stepping, and the read bench gives 1.104 ns at slow, -40 C (schematic, `signoff sim ... read --corner slow --at temp=-40`). A power-down clamp on SBUS would give the node a state in the circuit, but it would add leakage to SBUS in test mode, where the off leakage is already over its budget.
