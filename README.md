@@ -39,9 +39,9 @@ All figures are from the schematic, simulated by the benches at the corners that
 | Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at tt, slow, fast and fs; 8 of 784 at sf | open: the first write of word 9 does not take at sf |
 | Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met |
 | Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
-| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 0.48 to 5.9 us | met |
+| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met |
 | Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong in all 20 runs | met |
-| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 48 samples at 25 C; 1 to 8 wrong flags in 27 of 47 samples at 125 C; 5 runs stop on timestep too small | open: column leakage spread |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 48 samples at 25 C; 0 in 27 and 1 to 6 wrong flags in 21 of 48 samples at 125 C; 4 runs stop on timestep too small | open: column leakage spread |
 | Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
 | Model against transistors, sequencer, flow, drawn column | | not built yet | open |
@@ -75,7 +75,7 @@ The tester writes every word with 0xFFFF, the value that opens each read stack, 
 3. The tester drives ICAL to VSS, waits 100 us and strobes column 0 against threshold B.
 4. Columns 1 to 15 are each selected, given 100 us and strobed against threshold A.
 
-FLAG is 1 after a strobe when the column leaks more than the reference column plus 8 nA. A search that ends within two steps of either limit is a failed calibration. The benches play this procedure (`benches/screen_tester.inc`).
+FLAG is 1 after a strobe when the column leaks more than the reference column plus 8 nA. With 1 mV between SOUT and VTH it is valid within 30 ns of the rising edge of STB. The benches raise STB for 80 ns and read FLAG after 40 ns. A search that ends within two steps of either limit is a failed calibration. The benches play this procedure (`benches/screen_tester.inc`).
 
 ## Repository
 

@@ -107,7 +107,7 @@ Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 
 
 ## CPU by bench
 
-CPU time of one run on one core (schematic, `signoff sim`). The machine was loaded by other runs during most of them, so timepoints compare better than seconds.
+CPU time of one run on one core (schematic). The screen, typical and signoff figures come from the CI run of this design (`.ci/run` on a clean clone, empty HOME); the others from earlier `signoff sim` runs of the same benches. The machine runs eight simulations at once, so timepoints compare better than seconds.
 
 | Bench | Runs in `signoff run` | CPU a run | Timepoints | Core-minutes |
 | --- | --- | --- | --- | --- |
@@ -116,13 +116,14 @@ CPU time of one run on one core (schematic, `signoff sim`). The machine was load
 | read | 10 | 57 to 79 s on KLU (slow, -40 C the most) | 276 to 308 | 12 |
 | checkerboard | 5 | 639 to 678 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 55 |
 | power | 1 | 235 to 245 s | 1,312 | 4 |
-| screen | 120 | 279 to 351 s over the 20 corner runs of CI | 3,278 to 3,666 | about 600 |
-| typical | 1 | 1,201 s in CI, 1,290 s beside a CI run | 9,659 | 20 |
+| screen | 120 | 188 to 285 s on KLU (the 20 corner runs and the 96 mismatch runs that finished) | 2,653 to 3,159 | 462 |
+| typical | 1 | 1,066 s on KLU | 9,380 | 18 |
 
-The whole `.ci/run` took about 106 minutes on 8 cores, of which `signoff run` took 6,326 s of wall time and 42,137 s of user CPU (702 core-minutes), against the 240 that the budget allows. The typical run, about 20 minutes, is the longest single run, and it starts only after every screen run has started, so it sets the end of CI. The screen's 120 runs are about 85 % of the CPU.
+The whole `.ci/run` took 85 minutes on 8 cores, of which `signoff run` took 5,116 s of wall time and 33,289 s of user CPU (555 core-minutes), against the 240 that the budget allows and 702 before this change. The screen's 120 runs are still 83 % of the CPU, and the typical run, which starts last, sets the end of CI.
 
 ## Open at the corners
 
+- The new strobe did not end the stopped runs. In the CI run of this design four other mismatch runs (fast, 125 C samples 19 and 20; 25 C samples 8 and 12) stop on 'timestep too small' at node stb, at a rising edge, the corner 10 ns after it, or the fall of STB. The procedure then reads the last strobes at the stop, finds no defect current at column 9 and counts 16 wrong flags, and signoff voids the run. Rerun from its signoff deck (ngspice, outside signoff), sample 19 stops at the same point, 2.00066 ms. With 1 pF on the STB pin (the tester's pin, as on VTH) or with a 10 ns fall of STB, samples 19 and 12 both run to the end (1 and 0 wrong flags), but their thresholds move by up to 5 mV between the three strobe shapes, so the decision still depends on the edge at the millivolt level. Neither change is in the design yet.
 - At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) give 0.79326 V on column 0 and 0.78034 V on column 1, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike, so the difference is in the circuit or the schedule, not in the step history. At slow, 125 C they are 1.1 mV apart, and at tt (25 and 125 C), fast, 125 C, sf, 25 C and fs, 125 C they are equal. The flags are right. The ICAL pin is settled from the start (the operating point includes its 80 nA), so that is not the cause. The cause has not been found yet.
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
