@@ -97,11 +97,13 @@ Every clock and input edge is a PWL breakpoint after which ngspice restarts from
 
 ## Screen bench cost
 
-The screen bench misses its plan of 2,000 timepoints a run. Two attempts are recorded.
+The screen bench misses its plan of 2,000 timepoints a run. Three attempts are recorded.
 
 The first, on a trial branch that was not merged, started from 3,403 accepted timepoints at tt, 25 C (eleven forced corners in the 210 ns after each rising edge cost about 44 timepoints, the fall, the VTH step and the recovery of SOUT about 30, and the dwell about 8). It found that the kick of the latch on SOUT made decisions slow. A 0.9 pF MIM capacitor on SOUT cut the kick to 3.5 mV at tt and 2.7 mV at ff, 125 C, and strobes of 100 and 150 ns with fewer corners cut a run to about 2,900 timepoints, but FLAG, read 0.2 to 0.5 ns after the fall, then disagreed with the latch on 6 and 12 strobes at fast and tt.
 
 The second is in the design. The kick is held by the 2 pF capacitor on SOUT, the edges and corners keep clear of the dropped breakpoints, FLAG is read while STB is high, and the strobe is 80 ns wide with three corners (see "Breakpoints at a 20 us step"). A run now takes 2,711 to 3,147 timepoints over the corners, temperatures and mismatch samples tried. Counted on the 250 ns strobe, a strobe cost 14 timepoints in its first 10 ns, 32 across the corners, 19 in its fall and 21 in the recovery to the 20 us step over the dwell. The 80 ns strobe with three corners leaves about 70 a strobe. Without the corners a run takes about 2,570, and the thresholds move by up to 14 mV.
+
+The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
