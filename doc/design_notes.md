@@ -125,7 +125,7 @@ The whole `.ci/run` took 85 minutes on 8 cores, of which `signoff run` took 5,11
 
 ## Open at the corners
 
-- The new strobe did not end the stopped runs. In the CI run of this design four other mismatch runs (fast, 125 C samples 19 and 20; 25 C samples 8 and 12) stop on 'timestep too small' at node stb, at a rising edge, the corner 10 ns after it, or the fall of STB. The procedure then reads the last strobes at the stop, finds no defect current at column 9 and counts 16 wrong flags, and signoff voids the run. Rerun from its signoff deck (ngspice, outside signoff), sample 19 stops at the same point, 2.00066 ms. With 1 pF on the STB pin (the tester's pin, as on VTH) or with a 10 ns fall of STB, samples 19 and 12 both run to the end (1 and 0 wrong flags), but their thresholds move by up to 5 mV between the three strobe shapes, so the decision still depends on the edge at the millivolt level. Sample 19 also runs to the end with the default solver in place of KLU (the earlier five stops were without KLU), and with `rshunt = 1e12` (1 pA at 1 V on every node), which points at a node that floats for a moment, such as the SR latch's node between two off PMOS. None of these changes is in the design yet.
+- The new strobe did not end the stopped runs. In the CI run of this design four other mismatch runs (fast, 125 C samples 19 and 20; 25 C samples 8 and 12) stop on 'timestep too small' at node stb, at a rising edge, the corner 10 ns after it, or the fall of STB. The procedure then reads the last strobes at the stop, finds no defect current at column 9 and counts 16 wrong flags, and signoff voids the run. Rerun from its signoff deck (ngspice, outside signoff), sample 19 stops at the same point, 2.00066 ms. With 1 pF on the STB pin (the tester's pin, as on VTH) or with a 10 ns fall of STB, samples 19 and 12 both run to the end (1 and 0 wrong flags), but their thresholds move by up to 5 mV between the three strobe shapes, so the decision still depends on the edge at the millivolt level. Sample 19 also runs to the end with the default solver in place of KLU (the earlier five stops were without KLU), and with `rshunt = 1e12` (1 pA at 1 V on every node), which points at a node that floats for a moment, such as the SR latch's node between two off PMOS. None of these changes is in the design yet. A trial of the whole mismatch run with 1 pF on STB (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125` on a trial branch, schematic) still had two stopped runs, other samples this time (125 C sample 49, 25 C sample 46, the latter at the rising edge of strobe 1), and 32 of the 49 finished samples at 125 C had 1 to 9 wrong flags against 21 of 48 without it; all 49 at 25 C had none. The pin capacitance only moves the stops, and the wrong flags at 125 C follow the shape of the strobe edge as well as the column spread.
 - At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) give 0.79326 V on column 0 and 0.78034 V on column 1, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike, so the difference is in the circuit or the schedule, not in the step history. At slow, 125 C they are 1.1 mV apart, and at tt (25 and 125 C), fast, 125 C, sf, 25 C and fs, 125 C they are equal. The flags are right. The ICAL pin is settled from the start (the operating point includes its 80 nA), so that is not the cause. The cause has not been found yet.
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
