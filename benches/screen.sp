@@ -53,8 +53,5 @@ RPCH pch_drive pch 100
 XDUT vdd 0 tm pch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ical vth stb flag screen_core
 CFLAG flag 0 20f
 
-* KLU gives the same thresholds as the default solver to the last bit, with less CPU
-.option klu
-
 .include $ROOT/benches/screen_tester.inc
 .end

@@ -31,8 +31,6 @@ CFLAG flag 0 20f
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
-* KLU gives the same bits and thresholds as the default solver, in about 20 % less CPU
-.option klu
 .include $ROOT/benches/screen_tester.inc
 
 .control

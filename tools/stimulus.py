@@ -241,7 +241,7 @@ class ScreenSchedule:
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
         for at in self.strobes:
-            # corners 4, 8 and 16 ns after the rising edge hold the timestep to a tenth of
+            # corners 4, 8 and 16 ns after the rising edge ends hold the timestep to a tenth of
             # the time since the last corner while the latch decides, and a corner at the
             # read lands a timepoint on it; without them ngspice can step over the decision
             edge = self.TESTER_EDGE
