@@ -1,6 +1,20 @@
 * tester side of the leakage screen: threshold pin, defect leak, strobe loop
 
-VVTH vth_tester 0 dc 0
+* the tester's two search registers. Each starts at VDD/2 and integrates its step pulses,
+* upward while FLAG is high and downward while it is low, so a register holds the
+* binary search of the VTH at which FLAG toggles. A tester that reads FLAG and sets VTH
+* from the control language would stop and resume the transient at every strobe, and a
+* resumed transient in ngspice 45 drops every breakpoint within 5e-5 of its maximum step
+* (1 ns here) and then steps across the strobe's edges
+VHALF tester_half 0 {vdd/2}
+RREGB tester_b tester_half 1e15
+CREGB tester_b 0 1p
+BREGB 0 tester_b I=1p*{vdd}*v(tester_step_b)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
+RREGA tester_a tester_half 1e15
+CREGA tester_a 0 1p
+BREGA 0 tester_a I=1p*{vdd}*v(tester_step_a)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
+
+BVTH vth_tester 0 V=v(tester_select)*v(tester_b)+(1-v(tester_select))*v(tester_a)
 RVTH vth_tester vth 10k
 CVTH vth 0 1p
 
@@ -37,88 +51,55 @@ BDEF15 xdut.xcol15.rbl 0 I={idef}*tanh(max(v(xdut.xcol15.rbl),0)/0.05)*(abs({def
 
 .control
 set num_threads=1
-save v(flag) v(vth)
+save v(flag) v(vth) v(tester_a) v(tester_b)
 save @bdef0[i] @bdef1[i] @bdef2[i] @bdef3[i] @bdef4[i] @bdef5[i] @bdef6[i] @bdef7[i]
 save @bdef8[i] @bdef9[i] @bdef10[i] @bdef11[i] @bdef12[i] @bdef13[i] @bdef14[i] @bdef15[i]
+tran 0.5u $&screen_end 0 20u
 
-* the latch sets FLAG on the side of more column current; sensor_sign is +1 where
-* sout rises with current
-let sensor_sign = 1
 let half = supply/2
 let step = supply/4096
 let flags = vector(16)*0
 let unresolved = 0
 let failed = 0
 let defect_amps = 0
+let points = length(time)
 
-* search on column 1 first, then column 0, both with ICAL applied
-let low = 0
-let high = supply
-let vstart = (low+high)/2
-alter vvth dc = $&vstart
+* FLAG at each strobe's read corner, 40 ns before the strobe falls, while the latch holds
 let k = 0
-* FLAG is read at the strobe's corner 40 ns before it falls, and VTH moves at once while the
-* latch holds its decision; reading after the fall caught the SR latch in numerical glitches
-let next = strobe_0 + read_delay - 1n
-stop when time > $&next
-tran 0.5u $&screen_end 0 20u
 while k < strobe_count
-  let level = v(flag)[length(v(flag))-1]
-  let now = time[length(time)-1]
-  let applied = v(vth)[length(v(vth))-1]
+  let read = strobe_$&k + read_delay
+  let at = floor(mean(time lt (read - 1e-12))*points + 0.5)
+  if at > points - 1
+    let at = points - 1
+  end
+  let level = v(flag)[at]
+  let now = time[at]
+  let applied = v(vth)[at]
   echo "strobe $&k at $&now s: vth $&applied V, flag $&level V"
-  let mid = (low+high)/2
-  let over = level gt half
 
-  if k < 2*search_strobes
-    let up = (sensor_sign gt 0)*over + (sensor_sign lt 0)*(1-over)
-    if up > 0.5
-      let low = mid
-    else
-      let high = mid
-    end
-    let vnext = (low+high)/2
-    if k = search_strobes-1
-      let threshold_b = vnext
-      if vnext < 2*step or vnext > supply-2*step
-        let failed = failed + 1
-      end
-      let low = 0
-      let high = supply
-      let vnext = supply/2
-    end
-    if k = 2*search_strobes-1
-      let threshold_a = vnext
-      if vnext < 2*step or vnext > supply-2*step
-        let failed = failed + 1
-      end
-      let vnext = threshold_b
-    end
-  else
+  if k >= 2*search_strobes
     let column = k - 2*search_strobes
-    let flags[column] = over
-    if abs(column-defect) < 0.5
-      let last = length(time)-1
-      let defect_amps = @bdef0[i][last]+@bdef1[i][last]+@bdef2[i][last]+@bdef3[i][last]+@bdef4[i][last]+@bdef5[i][last]+@bdef6[i][last]+@bdef7[i][last]
-      let defect_amps = defect_amps+@bdef8[i][last]+@bdef9[i][last]+@bdef10[i][last]+@bdef11[i][last]+@bdef12[i][last]+@bdef13[i][last]+@bdef14[i][last]+@bdef15[i][last]
-    end
+    let flags[column] = level gt half
     if abs(level-half) < supply/4
       let unresolved = unresolved + 1
     end
-    let vnext = threshold_a
+    if abs(column-defect) < 0.5
+      let defect_amps = @bdef0[i][at]+@bdef1[i][at]+@bdef2[i][at]+@bdef3[i][at]+@bdef4[i][at]+@bdef5[i][at]+@bdef6[i][at]+@bdef7[i][at]
+      let defect_amps = defect_amps+@bdef8[i][at]+@bdef9[i][at]+@bdef10[i][at]+@bdef11[i][at]+@bdef12[i][at]+@bdef13[i][at]+@bdef14[i][at]+@bdef15[i][at]
+    end
   end
-
   let k = k + 1
-  if k < strobe_count
-    alter vvth dc = $&vnext
-    let next = strobe_$&k + read_delay - 1n
-    delete all
-    stop when time > $&next
-    resume
-  end
 end
-delete all
-resume
+
+* a search that ends within two steps of either limit is a failed calibration
+let threshold_a = v(tester_a)[points-1]
+let threshold_b = v(tester_b)[points-1]
+if threshold_a < 2*step or threshold_a > supply-2*step
+  let failed = failed + 1
+end
+if threshold_b < 2*step or threshold_b > supply-2*step
+  let failed = failed + 1
+end
 
 let expected = vector(16)*0
 let expected[defect] = 1

@@ -187,10 +187,14 @@ class ScreenSchedule:
     SETTLE_CORNERS = 3
     READ_BEFORE_FALL = 40e-9
 
-    # tester edges on TM, TSEL and STB. With the 20 us maximum step of the screen, ngspice
-    # drops any breakpoint that lies within 1 ns of the current time, so faster edges or
-    # closer corners are stepped over
     TESTER_EDGE = 2e-9
+
+    # the tester's search registers step while the latch holds its decision. A step pulse
+    # has the area of the search step times STEP_TIME, and the register integrates it
+    STEP_DELAY = 1e-9
+    STEP_TIME = 10e-9
+    STEP_EDGE = 0.5e-9
+    SELECT_DELAY = 14e-9
 
     def __init__(self, start):
         self.start = start
@@ -231,6 +235,34 @@ class ScreenSchedule:
             lines.append(f"RSEL{column} sel{column}_drive sel{column} {SOURCE_OHMS}")
         return lines
 
+    def read_time(self, strobe):
+        return self.strobes[strobe] + self.STROBE_WIDTH - self.READ_BEFORE_FALL
+
+    def search_sources(self):
+        """Step pulses of the two search registers and the line that selects VTH."""
+        lines = []
+        for name, first in (("b", 0), ("a", self.STROBES)):
+            points = ["0 0"]
+            for bit in range(self.STROBES):
+                start = self.read_time(first + bit) + self.STEP_DELAY
+                weight = 2.0 ** -(bit + 2)
+                points.append(f"{start:.9e} 0 {start + self.STEP_EDGE:.9e} {weight:.9e}"
+                              f" {start + self.STEP_TIME:.9e} {weight:.9e}"
+                              f" {start + self.STEP_TIME + self.STEP_EDGE:.9e} 0")
+            lines.append(f"VSTEP{name.upper()} tester_step_{name} 0 pwl({' '.join(points)})")
+
+        # VTH follows register b through the search on column 1 and the strobe of column 0,
+        # and register a otherwise
+        points = ["0 1"]
+        level = 1
+        for strobe, new in ((self.STROBES - 1, 0), (2 * self.STROBES - 1, 1), (2 * self.STROBES, 0)):
+            at = self.read_time(strobe) + self.SELECT_DELAY
+            points.append(f"{at:.9e} {level} {at + self.STEP_EDGE:.9e} {new}")
+            level = new
+        lines.append(f"VSELECT tester_select 0 pwl({' '.join(points)})")
+        lines.append(f".param step_time={self.STEP_TIME:.9e}")
+        return lines
+
     def sources(self):
         vdd = "{vdd}"
         lines = [f"VTM tm_tester 0 pwl(0 0 {self.start:.9e} 0 {self.start + self.TESTER_EDGE:.9e} {vdd})",
@@ -251,6 +283,7 @@ class ScreenSchedule:
             points.append(f"{at:.9e} 0 {at + edge:.9e} {vdd}{settle} {read:.9e} {vdd} {fall:.9e} {vdd} {fall + edge:.9e} 0")
         lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
         lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
+        lines += self.search_sources()
 
         # the tester sources ICAL from the start, so the pin has settled before the
         # first search, and drives the pin to VSS when it removes the current
