@@ -8,11 +8,11 @@
 * (1 ns here) and then steps across the strobe's edges
 VHALF tester_half 0 {vdd/2}
 RREGB tester_b tester_half 1e15
-CREGB tester_b 0 1p
-BREGB 0 tester_b I=1p*{vdd}*v(tester_step_b)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
+CREGB tester_b 0 100p
+BREGB 0 tester_b I=100p*{vdd}*v(tester_step_b)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
 RREGA tester_a tester_half 1e15
-CREGA tester_a 0 1p
-BREGA 0 tester_a I=1p*{vdd}*v(tester_step_a)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
+CREGA tester_a 0 100p
+BREGA 0 tester_a I=100p*{vdd}*v(tester_step_a)*tanh((v(flag)-{vdd/2})/0.01)/{step_time}
 
 BVTH vth_tester 0 V=v(tester_select)*v(tester_b)+(1-v(tester_select))*v(tester_a)
 RVTH vth_tester vth 10k

@@ -31,6 +31,11 @@ CFLAG flag 0 20f
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
+* in test mode the write bitlines, read data lines and latch nodes of the whole macro are
+* held by femtoamps, and at tt a 7.5 us step in the first dwell failed to converge at every
+* size down to 2e-16 s. A 1 pA/V shunt on every node gives them a defined path
+.option rshunt=1e12
+
 .include $ROOT/benches/screen_tester.inc
 
 .control

@@ -59,11 +59,13 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - Search strobes and column strobes are 100 us apart, so every strobe starts from the same settled state of SOUT and of the latch's integrating nodes.
 - The first screen bench simulated the whole macro (about 3,100 devices) and cost 7 to 8 minutes a run, which put the 120 screen runs of CI near 16 core-hours. The screen bench now holds the 16 columns, the mirror, the sensor and the latch (about 2,250 devices). It plays the control block (precharge until test mode starts, then every enable low) and the row decoder, whose drivers hold every wordline at VSS in test mode. The typical bench still runs the whole macro, decoder and control included, through the same screen procedure.
 
-## Breakpoints at a 20 us step
+## Breakpoints after a resumed transient
 
-ngspice drops every breakpoint that lies within a minimum distance of the current time, and that distance is 5e-5 of the maximum step, 1 ns in the screen's transient. The tester's edges (50 ps on TM and TSEL, 100 ps on STB) and the first corners that were meant to hold the timestep during a decision (0.2, 0.4 and 0.8 ns after the strobe) were therefore stepped over, often in a single step of 1 to 2 ns across a whole edge. On the sensor and latch alone at tt, 25 C (scratch decks outside CI), such a step across the strobe's fall set FLAG from 0 to 1.04 V, and a search read 0.2 ns after the fall ended 31 mV above the level that the same run finds at reltol 1e-5. Run with a 20 ps step at reltol 1e-5, the latch holds FLAG through falls of 0.1 to 10 ns, so these flips are numerical. The five mismatch runs that had stopped on 'timestep too small' (fast, 125 C samples 34, 38 and 47, 25 C samples 40 and 43) stopped at a strobe's fall, at node stb.
+Once a transient has been stopped and resumed, ngspice 45 drops every breakpoint that lies within 5e-5 of the maximum step of the current time, 1 ns at the screen's 20 us step. A transient that runs through keeps them. On a scratch deck (an RC behind a PWL source with corners 0.3 to 1.5 ns apart, 20 us maximum step) the plain run lands on every corner, and the same run stopped at 5 us and resumed steps over the corners that follow within 1 ns. `.option minbreak` changes neither run. The tester procedure used to stop the transient at every strobe, read FLAG and move VTH with `alter`, so from the first strobe on every breakpoint within 1 ns of a timepoint was lost.
 
-The tester's edges are now 2 ns, the strobe carries corners 4, 8 and 16 ns after its rising edge and one 40 ns before its fall, FLAG is read at that corner while STB is high, VTH moves at once, and TSEL changes as the strobe falls. The strobe is 80 ns wide, since the latch decides within 30 ns with 1 mV at its input (tt and slow at 25 C, slow and fast at 125 C). The five decks above, rerun with this stimulus and the 2 pF hold (ngspice on the signoff decks, outside signoff), finish with no wrong flag.
+The tester's edges (50 ps on TM and TSEL, 100 ps on STB) and the first corners that were meant to hold the timestep during a decision (0.2, 0.4 and 0.8 ns after the strobe) were therefore stepped over, often in a single step of 1 to 2 ns across a whole edge. On the sensor and latch alone at tt, 25 C (scratch decks outside CI), such a step across the strobe's fall set FLAG from 0 to 1.04 V, and a search read 0.2 ns after the fall ended 31 mV above the level that the same run finds at reltol 1e-5. Run with a 20 ps step at reltol 1e-5, the latch holds FLAG through falls of 0.1 to 10 ns, so these flips are numerical.
+
+The tester's edges then became 2 ns, the strobe gained corners 4, 8 and 16 ns after its rising edge and one 40 ns before its fall, FLAG was read at that corner while STB is high, and TSEL changes as the strobe falls. The strobe is 80 ns wide, since the latch decides within 30 ns with 1 mV at its input (tt and slow at 25 C, slow and fast at 125 C). This did not end the problem. A timepoint that happens to land within 1 ns before a strobe's fall still drops the fall's start, and the next step then spans the whole fall.
 
 Strobe timings tried on the screen bench (`signoff sim`, schematic, with the 2 pF hold; thresholds A and B in V, defect on column 0 at fast, 125 C):
 
@@ -78,6 +80,18 @@ Strobe timings tried on the screen bench (`signoff sim`, schematic, with the 2 p
 | 60 and 40 ns | 3 | at the fall | stopped on 'timestep too small' at stb, or 1 wrong flag | |
 
 With the corners the thresholds agree to the last bit between timings. At tt both calibrations on identical healthy columns give the same threshold (0.63853 V at 25 C, 0.44839 V at 125 C), where the earlier strobe gave 0.53013 and 0.53452 V. KLU in place of the default solver gives the same thresholds to the last bit (tt, 25 C and ff, 125 C, defect on column 0) with 3 and 10 % less CPU, so the screen bench now uses KLU. The mismatch sample at fast, 125 C with seed 34 gives 0.43167 and 0.42491 V in three timings. Without corners, or with VTH moved at the fall itself, decisions again follow the step history.
+
+## Stopped screen runs
+
+In the CI run of the 80 ns strobe four mismatch runs (fast, 125 C samples 19 and 20; 25 C samples 8 and 12) stopped on 'timestep too small', and signoff voided them. Sample 19, rerun from its signoff deck with every node saved, had its last accepted timepoint 0.683 ns before the fall of strobe 19 began. The fall's start was dropped, the next step was set to the end of the fall, and that step and every smaller one down to 2e-16 s failed to converge. The node named in the message is only the first in the matrix (stb on KLU, tm on the default solver), since a step of 2e-16 s from a settled state cannot fail in the circuit itself. With `itl4 = 40` or `minbreak = 1e-12` the run takes the same 1,482 timepoints and 258 rejections and stops at the same point, and on the default solver samples 8 and 12 at 25 C still stop at the start of a strobe's fall (3.40138 and 3.00114 ms). The saved timepoints of strobe 1, after the first resume, show the edge's end, the 18 ns corner, the read corner and the start of the fall stepped over, the fall in a single step from 79.19 to 82.00 ns.
+
+The tester's search is therefore part of the netlist and the screen runs as one transient without stops. Each of the two searches is a register, a 100 pF node that starts at VDD/2 and integrates a step pulse after each of its strobes, upward while FLAG is high and downward while it is low. The pulse has the area of the search step (VDD/4 for the first strobe, halving down to VDD/8192) times 10 ns, so the register holds the binary search exactly, and VTH follows register b through the search on column 1 and the strobe of column 0 and register a otherwise. The procedure reads FLAG afterwards at each strobe's read corner, and the thresholds from the registers at the end. Every breakpoint is kept, so a run takes more timepoints than before, 3,771 to 4,037 at tt and fast against 2,653 to 3,106, but about the same CPU (221 to 276 s, `signoff sim ... screen --corner tt,fast`, schematic), and all eight runs there read 0 wrong flags.
+
+The typical bench, which runs the whole macro through the same tester, then stopped in its first dwell at 108.546 us. Its last accepted step was 3.8 us, and the next one (7.5 us) failed to converge at every size down to 2e-16 s, with nothing switching. A 10 us maximum step gave the same stop. In test mode the whole macro leaves the write bitlines, the read data lines and the data latches held by femtoamps. With `rshunt = 1e12` (1 pA at 1 V on every node) the run finishes with 0 of 512 bits and 0 of 16 flags wrong, thresholds 0.600296 and 0.600289 V, 10,099 timepoints and 1,020 s (ngspice on the signoff deck, outside signoff). The shunt moves a column's current by a few picoamps against the 8 nA margin, and the 100 pF registers hold within 30 uV over a run against it. The typical bench therefore sets it, and the screen bench, whose trial below finished every run, does not.
+
+A trial of the whole mismatch run with this tester (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125`, schematic, the four corner runs at fast included) finished all 104 runs, none stopped. It ran with 1 pF registers and step currents, which became 100 pF for the shunt of the typical bench. The same integral holds either way, and the eight corner runs at tt and fast gave 0 wrong flags with both, with thresholds within 0.9 mV. At 25 C all 50 samples read 0 wrong flags, samples 8 and 12 included. At 125 C 29 of 50 samples have wrong flags (16 with 1, 10 with 2, one each with 3, 6 and 10), against 21 of 48 in the CI run of the stopping tester, from the column spread (see "Column-to-column spread"). The runs took 3,851 to 4,140 timepoints and 236 to 332 s with seven at once on the machine.
+
+At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) gave 0.79326 V on column 0 and 0.78034 V on column 1 under the stopping tester, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike. With the tester in the netlist they give 0.794838 and 0.794838 V (`signoff sim ... screen --corner slow --at temp=25 --at defect_column=9`, schematic, 3,840 timepoints, 270 s), so that difference came from the dropped breakpoints as well.
 
 ## Defect on every column
 
@@ -105,6 +119,8 @@ The second is in the design. The kick is held by the 2 pF capacitor on SOUT, the
 
 The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
+The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before.
+
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
 ## CPU by bench
@@ -124,8 +140,5 @@ CPU time of one run on one core (schematic). The screen, typical and signoff fig
 The whole `.ci/run` took 85 minutes on 8 cores, of which `signoff run` took 5,116 s of wall time and 33,289 s of user CPU (555 core-minutes), against the 240 that the budget allows and 702 before this change. The screen's 120 runs are still 83 % of the CPU, and the typical run, which starts last, sets the end of CI.
 
 ## Open at the corners
-
-- The new strobe did not end the stopped runs. In the CI run of this design four other mismatch runs (fast, 125 C samples 19 and 20; 25 C samples 8 and 12) stop on 'timestep too small' at node stb, at a rising edge, the corner 10 ns after it, or the fall of STB. The procedure then reads the last strobes at the stop, finds no defect current at column 9 and counts 16 wrong flags, and signoff voids the run. Rerun from its signoff deck (ngspice, outside signoff), sample 19 stops at the same point, 2.00066 ms. With 1 pF on the STB pin (the tester's pin, as on VTH) or with a 10 ns fall of STB, samples 19 and 12 both run to the end (1 and 0 wrong flags), but their thresholds move by up to 5 mV between the three strobe shapes, so the decision still depends on the edge at the millivolt level. Sample 19 also runs to the end with the default solver in place of KLU (the earlier five stops were without KLU), and with `rshunt = 1e12` (1 pA at 1 V on every node), which points at a node that floats for a moment, such as the SR latch's node between two off PMOS. None of these changes is in the design yet. A trial of the whole mismatch run with 1 pF on STB (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125` on a trial branch, schematic) still had two stopped runs, other samples this time (125 C sample 49, 25 C sample 46, the latter at the rising edge of strobe 1), and 32 of the 49 finished samples at 125 C had 1 to 9 wrong flags against 21 of 48 without it; all 49 at 25 C had none. The pin capacitance only moves the stops, and the wrong flags at 125 C follow the shape of the strobe edge as well as the column spread.
-- At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) give 0.79326 V on column 0 and 0.78034 V on column 1, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike, so the difference is in the circuit or the schedule, not in the step history. At slow, 125 C they are 1.1 mV apart, and at tt (25 and 125 C), fast, 125 C, sf, 25 C and fs, 125 C they are equal. The flags are right. The ICAL pin is settled from the start (the operating point includes its 80 nA), so that is not the cause. The cause has not been found yet.
 
 - At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
