@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 12
      - Decisions are not reproducible. At fast, 125 C the runs with the defect on column 0 and on column 9 are one circuit during the search on column 1, yet threshold B came out 0.38269 and 0.37238 V.
      - serious
-     - The cause was numerical. The tester procedure stopped and resumed the transient at every strobe, and a resumed transient in ngspice 45 drops every breakpoint within 1 ns of the current time, so tester edges and strobe corners were stepped over and a single step across the strobe's fall could flip the SR latch or stop the run on 'timestep too small'. The tester's two searches are now registers in the netlist that integrate a step pulse after each strobe, and the screen runs as one transient that keeps every breakpoint. At fast, 125 C four strobe timings gave the same thresholds to the last bit, within 1.3 mV of the same bench at reltol 1e-5 (5.6 mV at tt, 25 C), and a whole mismatch trial at fast (104 runs) finished with no stopped run. At slow, 25 C the two calibrations on identical columns differed by 13 mV under the stopping tester (design notes).
+     - The cause was numerical. The tester procedure stopped and resumed the transient at every strobe, and a resumed transient in ngspice 45 drops every breakpoint within 1 ns of the current time, so tester edges and strobe corners were stepped over and a single step across the strobe's fall could flip the SR latch or stop the run on 'timestep too small'. The tester's two searches are now registers in the netlist that integrate a step pulse after each strobe, and the screen runs as one transient that keeps every breakpoint. At fast, 125 C four strobe timings gave the same thresholds to the last bit, within 1.3 mV of the same bench at reltol 1e-5 (5.6 mV at tt, 25 C), and a whole mismatch trial at fast (104 runs) finished with no stopped run. At slow, 25 C the two calibrations on identical columns, 13 mV apart under the stopping tester, are now equal. In CI two of 100 mismatch runs still stop at a rising edge of STB, which is open (design notes).
      - ``screen`` rows. The short bench that searches one current twice after opposite decisions is not built yet.
    * - 13
      - The sensor has one gain stage, and its slope is proportional to absolute temperature. At ss, 1.08 V, -40 C it gives 37 mV per doubling up to 32 nA and 32.7 mV from 32 to 64 nA.

@@ -41,7 +41,7 @@ All figures are from the schematic, simulated by the benches at the corners that
 | Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
 | Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met |
 | Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong in all 20 runs | met |
-| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 48 samples at 25 C; 0 in 27 and 1 to 6 wrong flags in 21 of 48 samples at 125 C; 4 runs stop on timestep too small | open: column leakage spread |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 49 samples at 25 C; 0 in 21 and 1 to 10 wrong flags in 28 of 49 samples at 125 C; 2 runs stop on timestep too small | open: column leakage spread |
 | Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
 | Model against transistors, sequencer, flow, drawn column | | not built yet | open |

@@ -91,6 +91,8 @@ The typical bench, which runs the whole macro through the same tester, then stop
 
 A trial of the whole mismatch run with this tester (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125`, schematic, the four corner runs at fast included) finished all 104 runs, none stopped. It ran with 1 pF registers and step currents, which became 100 pF for the shunt of the typical bench. The same integral holds either way, and the eight corner runs at tt and fast gave 0 wrong flags with both, with thresholds within 0.9 mV. At 25 C all 50 samples read 0 wrong flags, samples 8 and 12 included. At 125 C 29 of 50 samples have wrong flags (16 with 1, 10 with 2, one each with 3, 6 and 10), against 21 of 48 in the CI run of the stopping tester, from the column spread (see "Column-to-column spread"). The runs took 3,851 to 4,140 timepoints and 236 to 332 s with seven at once on the machine.
 
+The CI run of this design still had two of the 100 mismatch runs stop, on other samples (25 C sample 13 at 1.60058 ms and 125 C sample 6 at 2.70083 ms, both 0.6 ns into the rising edge of a strobe, after the 1 pF registers had become 100 pF). Saved node by node, sample 13 shows nothing out of range at its last timepoint (STB at 0.40 V, ON and OP 1 mV above VDD, the tail node falling), and every step from there fails down to 2e-16 s. Both decks finish with `rshunt = 1e12`, but a trial of the screen bench with the shunt (25 samples at 25 C, stopped after 19 of them) had sample 10 stop at 1.60059 ms, so the shunt moves the stops as the 1 pF pin capacitance did. The breakpoints that the resume dropped were one cause; the stop at a rising edge in a single transient is another, still open. The next step is a short deck of the latch, sensor and mirror started from a stopped run's saved node voltages, to find the device whose evaluation fails at every step size.
+
 At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) gave 0.79326 V on column 0 and 0.78034 V on column 1 under the stopping tester, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike. With the tester in the netlist they give 0.794838 and 0.794838 V (`signoff sim ... screen --corner slow --at temp=25 --at defect_column=9`, schematic, 3,840 timepoints, 270 s), so that difference came from the dropped breakpoints as well.
 
 ## Defect on every column
@@ -115,7 +117,7 @@ The screen bench misses its plan of 2,000 timepoints a run. Three attempts are r
 
 The first, on a trial branch that was not merged, started from 3,403 accepted timepoints at tt, 25 C (eleven forced corners in the 210 ns after each rising edge cost about 44 timepoints, the fall, the VTH step and the recovery of SOUT about 30, and the dwell about 8). It found that the kick of the latch on SOUT made decisions slow. A 0.9 pF MIM capacitor on SOUT cut the kick to 3.5 mV at tt and 2.7 mV at ff, 125 C, and strobes of 100 and 150 ns with fewer corners cut a run to about 2,900 timepoints, but FLAG, read 0.2 to 0.5 ns after the fall, then disagreed with the latch on 6 and 12 strobes at fast and tt.
 
-The second is in the design. The kick is held by the 2 pF capacitor on SOUT, the edges and corners keep clear of the dropped breakpoints, FLAG is read while STB is high, and the strobe is 80 ns wide with three corners (see "Breakpoints at a 20 us step"). A run now takes 2,711 to 3,147 timepoints over the corners, temperatures and mismatch samples tried. Counted on the 250 ns strobe, a strobe cost 14 timepoints in its first 10 ns, 32 across the corners, 19 in its fall and 21 in the recovery to the 20 us step over the dwell. The 80 ns strobe with three corners leaves about 70 a strobe. Without the corners a run takes about 2,570, and the thresholds move by up to 14 mV.
+The second was the 80 ns strobe. The kick is held by the 2 pF capacitor on SOUT, the edges and corners keep clear of the dropped breakpoints, FLAG is read while STB is high, and the strobe is 80 ns wide with three corners (see "Breakpoints after a resumed transient"). A run then took 2,711 to 3,147 timepoints over the corners, temperatures and mismatch samples tried. Counted on the 250 ns strobe, a strobe cost 14 timepoints in its first 10 ns, 32 across the corners, 19 in its fall and 21 in the recovery to the 20 us step over the dwell. The 80 ns strobe with three corners leaves about 70 a strobe. Without the corners a run takes about 2,570, and the thresholds move by up to 14 mV.
 
 The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
@@ -134,10 +136,10 @@ CPU time of one run on one core (schematic). The screen, typical and signoff fig
 | read | 10 | 57 to 79 s on KLU (slow, -40 C the most) | 276 to 308 | 12 |
 | checkerboard | 5 | 639 to 678 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 55 |
 | power | 1 | 235 to 245 s | 1,312 | 4 |
-| screen | 120 | 188 to 285 s on KLU (the 20 corner runs and the 96 mismatch runs that finished) | 2,653 to 3,159 | 462 |
-| typical | 1 | 1,066 s on KLU | 9,380 | 18 |
+| screen | 120 | 230 to 400 s on KLU (the 20 corner runs and the 98 mismatch runs that finished) | 3,593 to 4,144 | 535 |
+| typical | 1 | 1,017 s on KLU with a 1e12 ohm shunt | 10,099 | 17 |
 
-The whole `.ci/run` took 85 minutes on 8 cores, of which `signoff run` took 5,116 s of wall time and 33,289 s of user CPU (555 core-minutes), against the 240 that the budget allows and 702 before this change. The screen's 120 runs are still 83 % of the CPU, and the typical run, which starts last, sets the end of CI.
+The whole `.ci/run` took 93 minutes on 8 cores, of which `signoff run` took 5,584 s of wall time and 36,780 s of user CPU (613 core-minutes), against the 240 that the budget allows and 555 in the CI run of the stopping tester. For its last 20 minutes the machine also ran a trial of 25 screen runs and two reruns of stopped decks, so the screen's CPU a run reads higher than on a free machine (220 to 296 s in the runs at tt and fast before it). The screen's 120 runs are 87 % of the CPU, and the typical run, which starts last, sets the end of CI.
 
 ## Open at the corners
 
