@@ -272,14 +272,14 @@ class ScreenSchedule:
             lines.append(f"VTSEL{bit} tsel{bit}_tester 0 pwl({points})")
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
-        for at in self.strobes:
+        for strobe, at in enumerate(self.strobes):
             # corners 4, 8 and 16 ns after the rising edge ends hold the timestep to a tenth of
             # the time since the last corner while the latch decides, and a corner at the
             # read lands a timepoint on it; without them ngspice can step over the decision
             edge = self.TESTER_EDGE
             settle = "".join(f" {at + edge + 4e-9 * 2 ** k:.9e} {vdd}" for k in range(self.SETTLE_CORNERS))
             fall = at + self.STROBE_WIDTH
-            read = fall - self.READ_BEFORE_FALL
+            read = self.read_time(strobe)
             points.append(f"{at:.9e} 0 {at + edge:.9e} {vdd}{settle} {read:.9e} {vdd} {fall:.9e} {vdd} {fall + edge:.9e} 0")
         lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
         lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
