@@ -39,6 +39,7 @@ schematics:
 	for cell in $(GENERATED_CELLS); do $(PYTHON) tools/gen_$$cell.py cells/$$cell.sch || exit 1; done
 
 test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 check-args:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17). Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17), and so was the screen tester once its search had moved into the netlist (rows 21 to 25). Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - serious
      - The search covers VSS to VDD in 12 binary strobes (VDD/4096 steps). A search that ends at either limit is a failed calibration.
      - ``screen_tester.inc``, where a failed calibration counts as 16 flag errors.
+   * - 21
+     - Stopped runs void the mismatch row. In the CI run of the netlist tester, 25 C sample 13 (at 1.60058 ms) and 125 C sample 6 (at 2.70083 ms) stop 0.6 ns into a rising edge of STB, every step failing down to 2e-16 s. A void run fails its row, so ``screen_mismatch`` cannot be met while any of its 100 runs stops.
+     - serious
+     - Not fixed yet. In the review's reruns of the stopped decks outside CI, the stop stays at the same instant with reltol 1e-4, chgtol 1e-16 with abstol 1e-14, maxord 2 and gmin 1e-12, which points at one element at one bias rather than at the step control. The next run is a short deck of the latch, sensor and mirror started from a stopped run's node voltages.
+     - ``screen_mismatch`` in the pending list; the runs tried are in the design notes ("Stopped screen runs").
+   * - 22
+     - The latch's toggle point moves by 5 mV within one run. Fast, 125 C, mismatch sample 1: the search on column 0 toggles 6.2 mV below SOUT, the search on column 1 0.9 mV below it, and column 8 sets FLAG at 0.22 mV above VTH where column 2 does not at 1.43 mV. Near 30 nA and 55 mV per doubling, 5 mV is 2 nA of the 8 nA margin.
+     - serious
+     - Not built yet: gain ahead of the latch (the two push-pull inverter stages of row 13), so that each mV of latch, kick or integration error costs fewer nA.
+     - ``sensor_gain_stages`` in the pending list. The short bench that repeats the toggle point of one current in mismatch samples is not built yet.
+   * - 23
+     - The bitline is measured near the supply. SBUS sits at 1.074 to 1.095 V while columns are strobed at fast, 125 C, where every read stack leaks at its largest drain bias. With the bitline at 0.75 V a column's 16 cells leak 23.8 to 27.2 nA (sigma 2.2 to 3.7 nA over 16 columns in four draws) and its precharge PMOS adds 6.0 to 6.3 nA. A drain of 0.25 V cuts a 0.3/0.13 um device's off current by 40 % at the same relative spread, and a longer device leaks more.
+     - serious
+     - Not fixed yet: a low bitline bias while the column is measured and a smaller share of the precharge device, weighed in the spread study of row 15.
+     - ``screen_mismatch`` in the pending list.
+   * - 24
+     - The README's test command fails on a fresh machine. ``make test`` without pytest installed stops with "No module named pytest", because only ``.ci/run`` installed it.
+     - moderate
+     - ``make test`` installs the pinned packages of ``requirements.txt`` (numpy and pytest) before it runs the tests, and ``.ci/run`` installs no Python package itself, so the post scripts get numpy from the same step.
+     - ``make test`` on a machine without pytest installed pytest 9.2.0 and passed its 50 tests; ``.ci/run`` calls ``make test`` before the sign-off run.
+   * - 25
+     - The sensor when cold. At ss, 1.08 V, -40 C the sensor bench reads 32.7 mV per doubling and 275 us of settling from a bitline at VDD. No row names -40 C and the screen runs at 25 and 125 C, so this is no failure of a row.
+     - minor
+     - Not built yet: the datasheet states the screen's temperature range, and the crossing run of the two-stage sensor records -40 C.
+     - ``datasheet`` and ``sensor_gain_stages`` in the pending list.

@@ -64,7 +64,7 @@ Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDE
 
 The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help` explains it). `.ci/run` builds the netlists from the schematics, runs the tests and runs `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which lists every unmet row and every part not yet built, and CI prints it.
 
-The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from PyPI when they are missing.
+The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` installs the pinned Python packages of `requirements.txt` (numpy and pytest) from PyPI, and `.ci/run` calls it before the sign-off run.
 
 ## Test mode
 
