@@ -91,7 +91,7 @@ The typical bench, which runs the whole macro through the same tester, then stop
 
 A trial of the whole mismatch run with this tester (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125`, schematic, the four corner runs at fast included) finished all 104 runs, none stopped. It ran with 1 pF registers and step currents, which became 100 pF for the shunt of the typical bench. The same integral holds either way, and the eight corner runs at tt and fast gave 0 wrong flags with both, with thresholds within 0.9 mV. At 25 C all 50 samples read 0 wrong flags, samples 8 and 12 included. At 125 C 29 of 50 samples have wrong flags (16 with 1, 10 with 2, one each with 3, 6 and 10), against 21 of 48 in the CI run of the stopping tester, from the column spread (see "Column-to-column spread"). The runs took 3,851 to 4,140 timepoints and 236 to 332 s with seven at once on the machine.
 
-The CI run of this design still had two of the 100 mismatch runs stop, on other samples (25 C sample 13 at 1.60058 ms and 125 C sample 6 at 2.70083 ms, both 0.6 ns into the rising edge of a strobe, after the 1 pF registers had become 100 pF). Saved node by node, sample 13 shows nothing out of range at its last timepoint (STB at 0.40 V, ON and OP 1 mV above VDD, the tail node falling), and every step from there fails down to 2e-16 s. Both decks finish with `rshunt = 1e12`, but a trial of the screen bench with the shunt (25 samples at 25 C, stopped after 19 of them) had sample 10 stop at 1.60059 ms, so the shunt moves the stops as the 1 pF pin capacitance did. The breakpoints that the resume dropped were one cause; the stop at a rising edge in a single transient is another, still open. The next step is a short deck of the latch, sensor and mirror started from a stopped run's saved node voltages, to find the device whose evaluation fails at every step size.
+The CI run of this design still had two of the 100 mismatch runs stop, on other samples (25 C sample 13 at 1.60058 ms and 125 C sample 6 at 2.70083 ms, both 0.6 ns into the rising edge of a strobe, after the 1 pF registers had become 100 pF). Saved node by node, sample 13 shows nothing out of range at its last timepoint (STB at 0.40 V, ON and OP 1 mV above VDD, the tail node falling), and every step from there fails down to 2e-16 s. Both decks finish with `rshunt = 1e12`, but a trial of the screen bench with the shunt (25 samples at 25 C, stopped after 19 of them) had sample 10 stop at 1.60059 ms, so the shunt moves the stops as the 1 pF pin capacitance did. The breakpoints that the resume dropped were one cause; the stop at a rising edge in a single transient is another, still open. The next step is a short deck of the latch, sensor and mirror started from a stopped run's saved node voltages, to find the device whose evaluation fails at every step size. The CI run of 7ba8d24 on a clean clone stopped at the same two samples and the same times (1.60058 ms and 2.70083 ms), with ngspice naming node `tm` in both, so the stops repeat with the seeds and do not come from the load of the machine.
 
 At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) gave 0.79326 V on column 0 and 0.78034 V on column 1 under the stopping tester, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike. With the tester in the netlist they give 0.794838 and 0.794838 V (`signoff sim ... screen --corner slow --at temp=25 --at defect_column=9`, schematic, 3,840 timepoints, 270 s), so that difference came from the dropped breakpoints as well.
 
@@ -127,19 +127,19 @@ Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 
 
 ## CPU by bench
 
-CPU time of one run on one core (schematic). The screen, typical and signoff figures come from the CI run of this design (`.ci/run` on a clean clone, empty HOME); the others from earlier `signoff sim` runs of the same benches. The machine runs eight simulations at once, so timepoints compare better than seconds.
+One run on one core (schematic), from the CI run of this design (`.ci/run` on a clean clone of 7ba8d24, empty HOME, 8 cores, nothing else running). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores, and their timepoints come from earlier `signoff sim` runs of the same benches. The machine runs eight simulations at once, so timepoints compare better than seconds.
 
-| Bench | Runs in `signoff run` | CPU a run | Timepoints | Core-minutes |
+| Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes |
 | --- | --- | --- | --- | --- |
-| hold | 100 | 0.25 s (ngspice) and 0.19 s (post) | two DC sweeps of 2 mV | 1 |
-| sensor | 10 | about 20 s | 406 in the settling transient | 4 |
-| read | 10 | 57 to 79 s on KLU (slow, -40 C the most) | 276 to 308 | 12 |
-| checkerboard | 5 | 639 to 678 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 55 |
-| power | 1 | 235 to 245 s | 1,312 | 4 |
-| screen | 120 | 230 to 400 s on KLU (the 20 corner runs and the 98 mismatch runs that finished) | 3,593 to 4,144 | 535 |
-| typical | 1 | 1,017 s on KLU with a 1e12 ohm shunt | 10,099 | 17 |
+| hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s (two DC sweeps and the post-processing) | two DC sweeps of 2 mV | 4 |
+| sensor | 10 | 7 to 10 s | 406 in the settling transient | 1 |
+| read | 10 | 46 to 60 s on KLU | 276 to 308 | 9 |
+| checkerboard | 5 | 544 to 586 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 47 |
+| power | 1 | 185 s | 1,312 | 3 |
+| screen | 120 | 187 to 287 s CPU on KLU in the 118 runs that finished (20 corner runs 187 to 258 s, 98 mismatch runs 208 to 287 s); the two stopped runs 126 and 161 s | 3,593 to 4,144 in the runs that finished | 472 |
+| typical | 1 | 955 s CPU on KLU with a 1e12 ohm shunt | 10,099 | 16 |
 
-The whole `.ci/run` took 93 minutes on 8 cores, of which `signoff run` took 5,584 s of wall time and 36,780 s of user CPU (613 core-minutes), against the 240 that the budget allows and 555 in the CI run of the stopping tester. For its last 20 minutes the machine also ran a trial of 25 screen runs and two reruns of stopped decks, so the screen's CPU a run reads higher than on a free machine (220 to 296 s in the runs at tt and fast before it). The screen's 120 runs are 87 % of the CPU, and the typical run, which starts last, sets the end of CI.
+The whole `.ci/run` took 83 minutes on 8 cores (11:49:32 to 13:12:20 UTC), of which `signoff run` took 4,963 s of wall time and 33,222 s of user and 93 s of system CPU (555 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 85 % of the CPU. The typical run starts last (at 67 minutes into the signoff run) and runs alone for its last 13 minutes, so it sets the end of CI.
 
 ## Open at the corners
 
