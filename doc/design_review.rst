@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 16
      - CI is at its cut-off. The whole ``.ci/run`` took 106 to 115 minutes on 8 cores (about 700 core-minutes) against the 30-minute aim and the 120-minute cut-off.
      - serious
-     - Not met yet. The screen strobe was cut from about 85 to about 70 timepoints, which is not enough.
+     - Not met yet. The screen strobe was cut from about 85 to about 70 timepoints, which is not enough. The CI run of 7ba8d24 on a clean clone took 83 minutes on 8 cores and 555 core-minutes against the 240 of the budget; the screen is 85 % of it.
      - CPU by bench in the design notes.
    * - 17
      - The defect source is absent on some columns. It picked its column with ``==`` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for 3, 6, 7 and 15, so a 16 nA defect there never flowed.
