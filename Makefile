@@ -7,6 +7,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 CORNER ?= tt
 TEMP ?= 25
 IDEF ?= 16n
+COLUMN ?= 9
 CORNERS := tt slow fast sf fs
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -49,6 +50,8 @@ check-args:
 	@$(PYTHON) -c "import re, sys; m = re.fullmatch(r'([0-9]*\.?[0-9]+)(n|p|u)?', sys.argv[1]); \
 		v = m and float(m[1]) * {'n': 1e-9, 'p': 1e-12, 'u': 1e-6, None: 1}[m[2]]; sys.exit(0 if v and 0 < v <= 1e-6 else 1)" '$(IDEF)' 2>/dev/null \
 		|| { echo "defect current '$(IDEF)' is not a current above 0 and up to 1u (for example 16n)" >&2; exit 2; }
+	@echo '$(COLUMN)' | grep -Eqx '[0-9]|1[0-5]' \
+		|| { echo "defect column '$(COLUMN)' is not a column from 0 to 15" >&2; exit 2; }
 
 typ: netlist
 	signoff sim $(CONFIG) typical --corner tt
@@ -58,7 +61,7 @@ corners: check-args netlist
 	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --samples 0
 
 screen: check-args netlist
-	signoff sim $(CONFIG) screen --corner tt --at temp=$(TEMP) --at idef=$(IDEF) --samples 0
+	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --at idef=$(IDEF) --at defect_column=$(COLUMN) --samples 0
 
 layout extract:
 	@echo "make $@: the read column is not drawn yet" >&2; exit 1

@@ -45,12 +45,12 @@ def sensor(folder):
     return {"slope_mv": slope * 1e3, "settle_us": settle * 1e6}
 
 
-def read_access(folder):
+def read_access(folder, plan_path):
     wave = read(folder / "read_wave.txt")
     time, clock = wave.scale, wave["clk"]
     bits = [wave[f"q{bit}"] for bit in range(16)]
     half = float(np.max(clock)) / 2
-    plan = _read_plan(folder / "read_plan.txt", time[-1])
+    plan = _read_plan(plan_path, time[-1])
 
     worst = 0.0
     for start, end, value in plan:
@@ -104,7 +104,7 @@ def readback(folder, plan_path):
 BENCHES = {
     "hold": hold,
     "sensor": sensor,
-    "read": read_access,
+    "read": lambda folder: read_access(folder, Path("benches/stimulus/read.windows")),
     "checkerboard": lambda folder: readback(folder, Path("benches/stimulus/checkerboard.plan")),
     "typical": lambda folder: readback(folder, Path("benches/stimulus/typical.plan")),
 }

@@ -36,9 +36,10 @@ def read_plan(path):
 def bit_errors(time, bits, plan, supply):
     """Compares Q with the expected word at each sampling time.
 
-    A bit counts as wrong when it lies on the wrong side of the middle half of
-    the supply, and also when it lies inside it, so a read that never resolves
-    is an error and never a pass.
+    A bit is read when it is sampled inside the waveform and lies outside the
+    middle half of the supply. It is wrong when it lies on the wrong side, when it
+    lies inside the middle half, or when its sample falls outside the waveform, so
+    a read that never resolves or never happens is an error and never a pass.
     """
     time = np.asarray(time, dtype=float)
     if len(bits) != 16:
@@ -49,15 +50,17 @@ def bit_errors(time, bits, plan, supply):
         raise ValueError("time runs backwards")
 
     errors = 0
+    bits_read = 0
     for at, word in plan:
         if not time[0] <= at <= time[-1]:
-            raise ValueError(f"sample at {at:g} s lies outside the waveform, {time[0]:g} to {time[-1]:g} s")
+            errors += 16
+            continue
         for bit, wave in enumerate(bits):
             level = np.interp(at, time, wave)
+            high, low = level > 0.75 * supply, level < 0.25 * supply
+            bits_read += int(high or low)
             expected = (word >> bit) & 1
-            if expected and level > 0.75 * supply:
-                continue
-            if not expected and level < 0.25 * supply:
+            if (expected and high) or (not expected and low):
                 continue
             errors += 1
-    return errors, 16 * len(plan)
+    return errors, bits_read

@@ -43,6 +43,10 @@ RICAL ical 0 1k
 
 .option klu
 
+* gear integration: at sf, -40 C a 0.25 ns trapezoidal step while precharge returns after the
+* write of word 12 flipped word 9's cells with WWL9 below 20 mV, a second solution of the step
+.option method=gear
+
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -69,9 +69,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata read_wave.txt clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-
-* windows of the two reads of word 15, as placed by tools/stimulus.py
-echo "6e-9 12e-9 1" > read_plan.txt
-echo "16e-9 22e-9 0" >> read_plan.txt
 .endc
 .end

@@ -60,11 +60,14 @@ let half = supply/2
 let step = supply/4096
 let flags = vector(16)*0
 let unresolved = 0
+let decided = 0
+let search_unresolved = 0
 let failed = 0
 let defect_amps = 0
 let points = length(time)
 
-* FLAG at each strobe's read corner, 40 ns before the strobe falls, while the latch holds
+* FLAG at each strobe's read corner, 40 ns before the strobe falls, while the latch holds.
+* a strobe counts only where its latch resolved and the run reached its read corner
 let k = 0
 while k < strobe_count
   let read = strobe_$&k + read_delay
@@ -76,11 +79,18 @@ while k < strobe_count
   let now = time[at]
   let applied = v(vth)[at]
   echo "strobe $&k at $&now s: vth $&applied V, flag $&level V"
+  let settled = (abs(level-half) ge (supply/4))*(now ge (read - 25e-9))*(now le read)
 
-  if k >= 2*search_strobes
+  if k < 2*search_strobes
+    if settled < 0.5
+      let search_unresolved = search_unresolved + 1
+    end
+  else
     let column = k - 2*search_strobes
     let flags[column] = level gt half
-    if abs(level-half) < supply/4
+    if settled > 0.5
+      let decided = decided + 1
+    else
       let unresolved = unresolved + 1
     end
     if abs(column-defect) < 0.5
@@ -105,8 +115,16 @@ let expected = vector(16)*0
 let expected[defect] = 1
 let wrong = mean(abs(flags-expected))*length(flags)
 let flag_errors = wrong + unresolved
+let flags_read = decided
+
+* a search strobe that did not resolve leaves both thresholds undecided
+if search_unresolved > 0
+  echo "$&search_unresolved search strobes did not resolve"
+  let failed = failed + 1
+end
 if failed > 0
   let flag_errors = 16
+  let flags_read = 0
 end
 
 * a defect source that does not flow at its column voids the screen
@@ -114,7 +132,6 @@ if defect_amps < 0.9*defect_set
   echo "defect current at column $&defect is $&defect_amps A, not the set one"
   let flag_errors = 16
 end
-let flags_read = 16
 let defect_na = defect_amps*1e9
 print threshold_a threshold_b defect_na
 let column = 0

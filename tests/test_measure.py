@@ -276,7 +276,8 @@ def write_read(folder, delays, plan=None, wrong_bit=None):
     names = ["time", "clk"] + [f"q{bit}" for bit in range(16)]
     write_wave(folder / "read_wave.txt", names, [t, clock * supply] + list(bits * supply))
     plan = plan or "0 9.9e-9 1\n10e-9 19.9e-9 0\n"
-    (folder / "read_plan.txt").write_text(plan)
+    (folder / "benches" / "stimulus").mkdir(parents=True, exist_ok=True)
+    (folder / "benches" / "stimulus" / "read.windows").write_text(plan)
 
 
 def read_delays(first_worst, second_worst):
@@ -287,7 +288,8 @@ def read_delays(first_worst, second_worst):
 
 
 @pytest.mark.parametrize("first, second", [(0.6e-9, 0.8e-9), (0.8e-9, 0.6e-9)])
-def test_post_read(tmp_path, capsys, first, second):
+def test_post_read(tmp_path, capsys, monkeypatch, first, second):
+    monkeypatch.chdir(tmp_path)
     write_read(tmp_path, read_delays(first, second))
     assert post.main(["read", str(tmp_path)]) == 0
     result = figures(capsys)
@@ -295,7 +297,8 @@ def test_post_read(tmp_path, capsys, first, second):
     assert result["reads"] == 2
 
 
-def test_post_read_wrong_value(tmp_path, capsys):
+def test_post_read_wrong_value(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
     # bit 5 moves the wrong way in both windows, so it counts to the end of each
     write_read(tmp_path, read_delays(0.6e-9, 0.6e-9), wrong_bit=5)
     assert post.main(["read", str(tmp_path)]) == 0
@@ -303,13 +306,15 @@ def test_post_read_wrong_value(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("plan", ["", "0 9.9e-9\n", "0 9.9e-9 2\n", "9e-9 1e-9 1\n", "0 30e-9 1\n", "3e-9 9e-9 1\n"])
-def test_post_read_bad_plan(tmp_path, plan):
+def test_post_read_bad_plan(tmp_path, monkeypatch, plan):
+    monkeypatch.chdir(tmp_path)
     write_read(tmp_path, read_delays(0.6e-9, 0.6e-9))
-    (tmp_path / "read_plan.txt").write_text(plan)
+    (tmp_path / "benches" / "stimulus" / "read.windows").write_text(plan)
     assert post.main(["read", str(tmp_path)]) == 1
 
 
-def test_post_missing_files(tmp_path):
+def test_post_missing_files(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
     for bench in ("hold", "sensor", "read"):
         assert post.main([bench, str(tmp_path)]) == 1
 

@@ -32,14 +32,21 @@ def test_one_late_bit_counts_once():
 
 def test_half_level_is_an_error_both_ways():
     bits = [np.full_like(TIME, 0.6) for _ in range(16)]
-    assert bit_errors(TIME, bits, [(10e-9, 0xFFFF)], 1.2) == (16, 16)
-    assert bit_errors(TIME, bits, [(10e-9, 0x0000)], 1.2) == (16, 16)
+    assert bit_errors(TIME, bits, [(10e-9, 0xFFFF)], 1.2) == (16, 0)
+    assert bit_errors(TIME, bits, [(10e-9, 0x0000)], 1.2) == (16, 0)
 
 
-def test_sample_outside_the_run_fails():
+def test_only_resolved_bits_are_read():
+    bits = [square(TIME, [(3e-9, True)]) for bit in range(16)]
+    bits[2] = np.full_like(TIME, 0.5)
+    bits[9] = np.full_like(TIME, 0.95)
+    assert bit_errors(TIME, bits, [(10e-9, 0xFFFF)], 1.2) == (1, 15)
+
+
+def test_sample_outside_the_run_is_wrong_and_unread():
     bits = [np.zeros_like(TIME) for _ in range(16)]
-    with pytest.raises(ValueError):
-        bit_errors(TIME, bits, [(25e-9, 0)], 1.2)
+    assert bit_errors(TIME, bits, [(25e-9, 0)], 1.2) == (16, 0)
+    assert bit_errors(TIME, bits, [(-1e-9, 0), (10e-9, 0)], 1.2) == (16, 16)
 
 
 def test_missing_bit_fails():

@@ -69,7 +69,7 @@ class Tester:
     def read(self, address, expected, period=PERIOD):
         edge = self.cycle(1, 0, address, 0, period)
         self.samples.append((edge + SAMPLE_DELAY, expected))
-        self.reads.append((edge, expected))
+        self.reads.append((edge, edge + period, expected))
 
     def idle(self, cycles=1):
         for _ in range(cycles):
@@ -118,6 +118,19 @@ def checkerboard_run(tester):
         tester.write(word, checkerboard(word, inverse=True))
     for word in range(WORDS):
         tester.read(word, checkerboard(word, inverse=True))
+
+
+def read_windows(tester):
+    """Start, end and data value of each read of the read bench, whose words are all ones or all zeros.
+
+    A window opens 1 ns before its clock edge and closes at the next edge.
+    """
+    lines = []
+    for edge, end, expected in tester.reads:
+        if expected not in (0x0000, 0xFFFF):
+            raise ValueError(f"read of {expected:04x}: the read bench reads all ones or all zeros")
+        lines.append(f"{edge - 1e-9:.6e} {end:.6e} {1 if expected else 0}\n")
+    return lines
 
 
 def bench_read():
@@ -325,6 +338,8 @@ def write_bench(name, folder):
     else:
         (folder / f"{name}.plan").write_text(
             "".join(f"{at:.6e} {value:04x}\n" for at, value in tester.samples))
+        if name == "read":
+            (folder / "read.windows").write_text("".join(read_windows(tester)))
         lines += tester.pwl_sources()
         if name == "typical":
             lines += ScreenSchedule(tester.time + 0.5e-6).sources()
