@@ -13,7 +13,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
 
-.PHONY: all netlist stimulus schematics test typ corners screen layout extract model-check check-args clean
+.PHONY: all netlist stimulus schematics test typ corners screen spread-study layout extract model-check check-args clean
 
 all: netlist
 
@@ -59,6 +59,18 @@ corners: check-args netlist
 
 screen: check-args netlist
 	signoff sim $(CONFIG) screen --corner tt --at temp=$(TEMP) --at idef=$(IDEF) --samples 0
+
+# column leakage spread from operating points, outside CI (study/spread.toml is not in signoff/)
+STUDY_OUT ?= build/study
+STUDY_SAMPLES ?= 20
+spread-study: netlist
+	$(PYTHON) study/gen_spread.py study/spread.sp
+	signoff sim study/spread.toml spread --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/fast_125 -j 2
+	signoff sim study/spread.toml spread --corner fast --at temp=25 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/fast_25 -j 2
+	signoff sim study/spread.toml spread --corner slow --at temp=-40 --out $(STUDY_OUT)/slow_read -j 1
+	signoff sim study/spread.toml switch mirror --corner slow,fast --at temp=-40,25,125 --out $(STUDY_OUT)/headroom -j 2
+	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_125
+	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_25
 
 layout extract:
 	@echo "make $@: the read column is not drawn yet" >&2; exit 1

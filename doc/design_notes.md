@@ -10,7 +10,86 @@ The read-access NMOS is therefore 0.3 um by 0.13 um. A column of 16 such cells l
 
 ## Column-to-column spread
 
-The same operating points with the kit's mismatch models (four seeds, 16 columns each) give a column sigma of 2.9 nA at ff, 125 C, 0.9 V. The plan's budget is 1.6 nA for one sigma of the difference between two columns, and the spread found is 4.1 nA for that difference. Area cannot buy it back, because any longer or wider device leaks more, and a 1.5 um long device would leak 56 nA a column. The spread falls with the bitline voltage (1.56 nA a column at 0.25 V), which points at a lower SBUS level as the next lever. The screen_mismatch row stays in the pending list until a fix is found.
+The same operating points with the kit's mismatch models (four seeds, 16 columns each) give a column sigma of 2.9 nA at ff, 125 C, 0.9 V. The plan's budget is 1.6 nA for one sigma of the difference between two columns, and the spread found is 4.1 nA for that difference. Area cannot buy it back, because any longer or wider device leaks more, and a 1.5 um long device would leak 56 nA a column. The spread falls with the bitline voltage (1.56 nA a column at 0.25 V), which points at a lower SBUS level as the next lever. The levers are measured in "Column leakage spread" below, and the screen_mismatch row stays in the pending list until the change proposed there is built.
+
+## Column leakage spread
+
+In test mode the selected column's current is the leakage of its 16 read stacks, less what its precharge PMOS feeds into RBL from VDD. Both were measured apart from operating points of 16 columns, each part on its own ammeter at a held bitline voltage, with the kit's mismatch models at ff, 1.32 V, 125 C (`make spread-study`, which runs `signoff sim study/spread.toml spread --corner fast --at temp=125 --samples 20`, schematic). The study configuration lives in `study/`, outside `signoff/`, so CI never runs it. Samples 1 to 20 are signoff's fixed seeds. The real bitcell is held at Q = VDD through its write port, which leaves its read stack exactly as in test mode, and the other read stacks are copies of it in the deck with the kit's devices. A column's error against its threshold is its current less the reference's. The figures below take every column and every pair of columns of a sample as the reference in turn. With the tester's own choice (columns 0 and 1) the same draws give 4.16 nA for a column less one reference at 1.08 V, which is the 4.1 nA of the first circuit.
+
+Currents are in nA. Each sigma is that of one column over the 320 columns of the 20 samples.
+
+| Bitline (V) | Cells mean | Cells sigma | Precharge mean | Precharge sigma | Column mean | Column sigma | Less one reference | Less mean of two |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.08 (today) | 31.44 | 3.31 | 4.74 | 0.80 | 26.70 | 3.44 | 4.81 | 4.16 |
+| 0.75 | 25.59 | 2.68 | 6.04 | 1.04 | 19.55 | 2.92 | 4.07 | 3.53 |
+| 0.50 | 20.72 | 2.16 | 7.16 | 1.25 | 13.57 | 2.54 | 3.54 | 3.07 |
+| 0.25 | 15.46 | 1.59 | 8.47 | 1.51 | 6.99 | 2.24 | 3.13 | 2.71 |
+
+The cells' sigma stays near 10.5 % of their mean at every bias, so a lower bitline cuts it in proportion to the current. The precharge PMOS leaks more as the bitline falls, because its drain-source voltage grows, and at 0.25 V its share of the spread equals the cells'.
+
+### Read stack
+
+The read stack was tried with the access device at the RBL side (as drawn) and with the data device there, each with the access device 0.15, 0.3 and 0.5 um wide at L = 0.13 um (the data device stays 0.5/0.13 um). Cells only, mean and sigma in nA at fast, 125 C, and the read current of one stack at ss, 1.08 V, -40 C with RBL, RWL and Q at VDD (`signoff sim study/spread.toml spread --corner slow --at temp=-40`, schematic, no mismatch):
+
+| Read stack | Read current at slow (uA) | 1.08 V | 0.75 V | 0.50 V | 0.25 V |
+| --- | --- | --- | --- | --- | --- |
+| access side, W 0.15 um | 36.3 | 38.61, 6.01 | 32.71, 5.08 | 27.69, 4.29 | 22.13, 3.41 |
+| access side, W 0.3 um | 42.2 | 31.92, 3.21 | 25.98, 2.60 | 21.04, 2.09 | 15.69, 1.54 |
+| access side, W 0.5 um | 55.3 | 49.08, 3.96 | 39.18, 3.14 | 31.04, 2.47 | 22.33, 1.75 |
+| data side, W 0.15 um | 33.0 | 38.00, 6.24 | 32.42, 5.35 | 27.34, 4.51 | 21.37, 3.59 |
+| data side, W 0.3 um | 39.3 | 31.71, 3.31 | 25.98, 2.72 | 20.94, 2.18 | 15.11, 1.61 |
+| data side, W 0.5 um | 55.3 | 48.61, 3.84 | 39.21, 3.11 | 30.96, 2.44 | 21.77, 1.73 |
+
+Every variant meets the 25 uA read current of the architecture at slow. The drawn stack (0.3 um, access device at RBL) has the least sigma at every bias. A 0.15 um device leaks more and spreads twice as much (the narrow-width effect), and a 0.5 um device leaks 44 to 56 % more for a sigma 14 to 23 % higher. The order changes neither figure by more than the sampling noise (about 6 % on a sigma from 320 columns).
+
+### Precharge
+
+Two precharge devices were tried beside the drawn 0.6/0.13 um PMOS, both with the gate at VDD as in test mode: two 1.2/0.13 um PMOS in series, and one 0.6/0.2 um PMOS. The precharge current is that of one device into RBL at VSS with its gate at VSS, at ss, 1.08 V, -40 C (same slow run).
+
+| Precharge | Current at slow (uA) | 1.08 V | 0.75 V | 0.50 V | 0.25 V |
+| --- | --- | --- | --- | --- | --- |
+| 0.6/0.13 um (drawn) | 74.8 | 4.74, 0.80 | 6.04, 1.04 | 7.16, 1.25 | 8.47, 1.51 |
+| two 1.2/0.13 um in series | 68.0 | 3.81, 0.30 | 4.31, 0.34 | 4.66, 0.38 | 4.99, 0.41 |
+| 0.6/0.2 um | 52.9 | 2.23, 0.28 | 2.44, 0.31 | 2.60, 0.33 | 2.75, 0.34 |
+
+Unlike the NMOS, the sg13_lv PMOS leaks less when longer. The 0.6/0.2 um device keeps the drain junction and the RBL load of the drawn one. Its 29 % lower current at slow has not been simulated against the 1.0 ns precharge budget, which the drawn device meets in 0.41 ns.
+
+### Combined
+
+The drawn bitcell with the 0.6/0.2 um precharge (same runs). The whole error adds the search step (0.5 mV, uniform), latch noise of 0.5 mV rms in both the search and the strobe, and 1 % mirror sigma on 8 nA, at 40 mV per doubling near the column's current plus 8 nA. Together they are 0.3 to 0.5 nA, which moves the sigma by 0.02 to 0.03 nA.
+
+| Bitline (V) | Column mean | Column sigma | Less one reference | Less mean of two | Whole error, one reference | Whole error, mean of two |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1.08 | 29.21 | 3.32 | 4.66 | 4.03 | 4.68 | 4.06 |
+| 0.75 | 23.15 | 2.70 | 3.78 | 3.27 | 3.80 | 3.30 |
+| 0.50 | 18.13 | 2.18 | 3.05 | 2.64 | 3.07 | 2.66 |
+| 0.25 | 12.71 | 1.62 | 2.27 | 1.97 | 2.29 | 1.99 |
+
+The two series PMOS give 2.00 nA against the mean of two at 0.25 V, and the 0.5 um read stack with either precharge 2.18 to 2.20 nA of whole error. Judging columns 2 to 15 against the mean of both thresholds cuts the reference's share from the square root of 2 to the square root of 1.5, as planned. Columns 0 and 1 are still judged against one reference each.
+
+### Cost of a low bitline
+
+The column switch, the mirror and the settling each limit how low the bitline can be held.
+
+- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and 1.5 V at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS leaks from its drain-source voltage, so the off switches' SBUS side must sit at the bitline bias. At 0.25 V across it a 0.3/0.13 um NMOS leaks about 0.9 nA at ff, 125 C (from the kit notes, 1.5 nA at 0.75 V less 40 %), and 15 such switches would add 13 nA to SBUS.
+- The calibration mirror keeps its current down to a low output. Against 1.08 V, 8 nA falls by 0.4 to 1.2 % at 0.35 V, by 2.3 to 2.5 % at 0.25 V at 125 C and by 13 % at 0.15 V (`signoff sim study/spread.toml mirror --corner slow,fast --at temp=-40,25,125`, schematic). At 0.25 V that uses most of the 3 % ratio budget, so the mirror should sink on the sensor side of the bias device, where about 1 V is left.
+- The bitline bias must be set by a device between SBUS and the sensor's input diode, such as an NMOS cascode whose gate sits one gate-source drop above the bias. It can only feed the column, so a bitline that starts at VDD falls only by the column's own current and what the mirror sinks on its side. With the 2 nA of the settling row, RBL and SBUS (about 85 fF) need 0.83 V x 85 fF / 2 nA = 35 us at ss, 1.08 V and 45 us at ff, 1.32 V, before the sensor's own 10.2 to 62.2 us (sensor bench). The sum comes within 3 us of the 100 us dwell, so each unselected bitline should wait at the bias instead of at VDD.
+
+### Proposed change
+
+The set below is proposed for review before it is built. None of it has been simulated as a circuit yet.
+
+| Part | Change | Reason |
+| --- | --- | --- |
+| leak_sensor | an NMOS cascode between SBUS and the input diode, its gate from a replica that holds SBUS at 0.25 V | cells' sigma from 3.31 to 1.59 nA |
+| column_switch | two NMOS per column in test mode, RBL to SBUS when selected and RBL to a bias line at the SBUS level otherwise | passes 0.25 V, holds every unselected bitline at the bias so a selection needs no settling, and leaves the off devices with millivolts across them |
+| bias line | a replica of the cascode that sources the unselected columns' current (about 15 x 13 nA at ff, 125 C) and sinks the bitlines' charge when TM rises | sets the unselected bitlines within millivolts of SBUS |
+| cal_mirror | output moved to the sensor side of the cascode | keeps its ratio, which loses 2.5 % at 0.25 V |
+| precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | precharge share of the spread from 1.51 to 0.34 nA at 0.25 V |
+| tester procedure | columns 2 to 15 judged against the mean of thresholds A and B | reference share from the square root of 2 to the square root of 1.5 |
+| bitcell | unchanged | every other read stack spreads as much or more |
+
+With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the leakage of the bias devices at the millivolts left across them, the offset between SBUS and the bias line, and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
 
 ## Read sense trip point
 
