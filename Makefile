@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/akeleakscreen.toml
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
@@ -13,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
 
-.PHONY: all netlist stimulus schematics test typ corners screen spread-study layout extract model-check check-args clean
+.PHONY: all netlist stimulus schematics test typ corners screen spread-study rules layout extract model-check check-args clean
 
 all: netlist
 
@@ -71,6 +73,13 @@ spread-study: netlist
 	signoff sim study/spread.toml switch mirror --corner slow,fast --at temp=-40,25,125 --out $(STUDY_OUT)/headroom -j 2
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_125
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_25
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn column
+RULES_GDS ?= build/layout/read_column.gds
+RULES_TOP ?= read_column
+rules:
+	@test -f $(RULES_GDS) || { echo "make rules: $(RULES_GDS) does not exist, the read column has to be drawn first" >&2; exit 1; }
+	$(PYTHON_EXE) -m akeleakscreen.layout_rules $(RULES_GDS) $(RULES_TOP)
 
 layout extract:
 	@echo "make $@: the read column is not drawn yet" >&2; exit 1

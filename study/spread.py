@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Column leakage spread from the sample runs of study/spread.sp.
-
-Reads every run.log under the folder that `signoff sim ... spread --samples N` wrote and
-prints the mean and spread of the column current for each read stack and bitline bias.
-"""
+"""Column leakage spread from the sample runs of study/spread.sp."""
 import argparse
 import math
 import re

@@ -58,13 +58,13 @@ The tests (the Python measurements, on synthetic waveforms with known answers):
 
     make test
 
-Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation. `make spread-study` reruns the column leakage study of the design notes (about 10 minutes on two cores, outside CI).
+Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation. `make rules` measures LU.b and the wide-metal spacing rules on `build/layout/read_column.gds` with the project's own script, and stops with an error while that file does not exist. `make spread-study` reruns the column leakage study of the design notes (about 7 minutes on two cores, outside CI).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help` explains it). `.ci/run` builds the netlists from the schematics, runs the tests and runs `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which lists every unmet row and every part not yet built, and CI prints it.
 
-The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` installs the pinned Python packages of `requirements.txt` (numpy and pytest) from PyPI, and `.ci/run` calls it before the sign-off run.
+The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` installs the pinned Python packages of `requirements.txt` (numpy, pytest and klayout, whose `klayout.db` the layout rule script and its tests import) from PyPI, and `.ci/run` calls it before the sign-off run.
 
 ## Test mode
 
@@ -87,4 +87,5 @@ FLAG is 1 after a strobe when the column leaks more than the reference column pl
 | `akeleakscreen/` | Python measurements run after the decks |
 | `tools/` | scripts that type out the regular schematics and the stimulus |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
+| `study/` | the column leakage study: its signoff configuration (outside `signoff/`, so CI does not run it), decks and summary |
 | `doc/` | design review table and design notes |

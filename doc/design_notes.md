@@ -27,6 +27,8 @@ Currents are in nA. Each sigma is that of one column over the 320 columns of the
 
 The cells' sigma stays near 10.5 % of their mean at every bias, so a lower bitline cuts it in proportion to the current. The precharge PMOS leaks more as the bitline falls, because its drain-source voltage grows, and at 0.25 V its share of the spread equals the cells'.
 
+At ff, 1.32 V, 25 C (the same study at `--at temp=25`, 20 samples, schematic) a column of the drawn design leaks 0.60 nA with a sigma of 0.10 nA at 1.08 V, and 0.15 nA for a column less one reference, so the spread only matters at 125 C.
+
 ### Read stack
 
 The read stack was tried with the access device at the RBL side (as drawn) and with the data device there, each with the access device 0.15, 0.3 and 0.5 um wide at L = 0.13 um (the data device stays 0.5/0.13 um). Cells only, mean and sigma in nA at fast, 125 C, and the read current of one stack at ss, 1.08 V, -40 C with RBL, RWL and Q at VDD (`signoff sim study/spread.toml spread --corner slow --at temp=-40`, schematic, no mismatch):
@@ -219,6 +221,23 @@ One run on one core (schematic), from the CI run of this design (`.ci/run` on a 
 | typical | 1 | 955 s CPU on KLU with a 1e12 ohm shunt | 10,099 | 16 |
 
 The whole `.ci/run` took 83 minutes on 8 cores (11:49:32 to 13:12:20 UTC), of which `signoff run` took 4,963 s of wall time and 33,222 s of user and 93 s of system CPU (555 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 85 % of the CPU. The typical run starts last (at 67 minutes into the signoff run) and runs alone for its last 13 minutes, so it sets the end of CI.
+
+## Own layout rule script
+
+The project measures two of the kit's rules on a GDS with a script of its own (`akeleakscreen/layout_rules.py`, run by `make rules` on the drawn read column). It reads the layer numbers by name from the kit's KLayout layer file (`libs.tech/klayout/tech/sg13g2.lyp` under `$PDK_ROOT`), prints every violation with its rule, layer, measured value and box in um, then the total as `violations = N`. It exits with 1 on any violation and with 2 when the file, the top cell, the layer file or every measured layer is missing or cannot be read.
+
+| Rule | Layers | Measured | Limit |
+| --- | --- | --- | --- |
+| LU.b | Activ, pSD, nSD block, NWell | every part of N+ Activ (Activ without pSD or the nSD block) outside NWell, to the nearest P+ substrate tie (Activ with pSD outside NWell) | 20 um at most |
+| M1.e | Metal1 | space beside a part wider than 0.3 um over a run above 1 um | 0.22 um at least |
+| M1.f | Metal1 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
+| Mn.e | Metal2 to Metal5 | space beside a part wider than 0.39 um over a run above 1 um | 0.24 um at least |
+| Mn.f | Metal2 to Metal5 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
+| TM2.bR | TopMetal2 | space beside a part wider than 5 um over a run above 50 um | 5 um at least |
+
+The reach of a tie is its Minkowski sum with a 256-point circle of 20 um, so a corner is reached at its true distance (within 2 nm) and not at the diagonal of a square. The part of an N+ area beyond that reach is the violation, and its farthest point is printed. The wide part of a line is its opening by half the width, which removes a line of exactly that width, and a run must exceed its limit by at least 1 nm. Gaps are measured without shielding, because the wide part's own edges lie on the line's edges and would hide every gap. On Metal1 a 0.16 um line between 0.18 um spaces can sit inside 0.6 um, and a gap behind it is then counted as well. TM2.bR is measured everywhere, inductor regions included.
+
+The tests (`tests/test_layout_rules.py`, in `make test`) draw small layouts into a temporary folder with a known number of violations just inside and just outside each width, space and run limit on every metal, the 10 um cases, TopMetal2, and tie distances along an axis and across a corner, with N+ inside a well and ties inside a well, and they check that a missing file, a garbled file, a missing cell, a cell with no measured layer and an unreadable layer file fail. The script has run on two of the kit's own cells (sg13g2_dfrbp_1 and sg13g2_IOPadIn, 0 violations each) but not on the read column, which is not drawn yet.
 
 ## Open at the corners
 
