@@ -67,13 +67,13 @@ The drawn bitcell with the 0.6/0.2 um precharge (same runs). The whole error add
 | 0.50 | 18.13 | 2.18 | 3.05 | 2.64 | 3.07 | 2.66 |
 | 0.25 | 12.71 | 1.62 | 2.27 | 1.97 | 2.29 | 1.99 |
 
-The two series PMOS give 2.00 nA against the mean of two at 0.25 V, and the 0.5 um read stack with either precharge 2.18 to 2.20 nA of whole error. Judging columns 2 to 15 against the mean of both thresholds cuts the reference's share from the square root of 2 to the square root of 1.5, as planned. Columns 0 and 1 are still judged against one reference each.
+The two series PMOS give 2.00 nA against the mean of two at 0.25 V, and the 0.5 um read stack gives 2.18 to 2.20 nA of whole error with either of the two. Judging columns 2 to 15 against the mean of both thresholds cuts the reference's share from the square root of 2 to the square root of 1.5, as planned. Columns 0 and 1 are still judged against one reference each.
 
 ### Cost of a low bitline
 
 The column switch, the mirror and the settling each limit how low the bitline can be held.
 
-- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and 1.5 V at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS leaks from its drain-source voltage, so the off switches' SBUS side must sit at the bitline bias. At 0.25 V across it a 0.3/0.13 um NMOS leaks about 0.9 nA at ff, 125 C (from the kit notes, 1.5 nA at 0.75 V less 40 %), and 15 such switches would add 13 nA to SBUS.
+- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and cuts off at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS leaks from its drain-source voltage, so the off switches' SBUS side must sit at the bitline bias. At 0.25 V across it a 0.3/0.13 um NMOS leaks about 0.9 nA at ff, 125 C (from the kit notes, 1.5 nA at 0.75 V less 40 %), and 15 such switches would add 13 nA to SBUS.
 - The calibration mirror keeps its current down to a low output. Against 1.08 V, 8 nA falls by 0.4 to 1.2 % at 0.35 V, by 2.3 to 2.5 % at 0.25 V at 125 C and by 13 % at 0.15 V (`signoff sim study/spread.toml mirror --corner slow,fast --at temp=-40,25,125`, schematic). At 0.25 V that uses most of the 3 % ratio budget, so the mirror should sink on the sensor side of the bias device, where about 1 V is left.
 - The bitline bias must be set by a device between SBUS and the sensor's input diode, such as an NMOS cascode whose gate sits one gate-source drop above the bias. It can only feed the column, so a bitline that starts at VDD falls only by the column's own current and what the mirror sinks on its side. With the 2 nA of the settling row, RBL and SBUS (about 85 fF) need 0.83 V x 85 fF / 2 nA = 35 us at ss, 1.08 V and 45 us at ff, 1.32 V, before the sensor's own 10.2 to 62.2 us (sensor bench). The sum comes within 3 us of the 100 us dwell, so each unselected bitline should wait at the bias instead of at VDD.
 
