@@ -71,6 +71,8 @@ spread-study: netlist
 	signoff sim study/spread.toml spread --corner fast --at temp=25 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/fast_25 -j 2
 	signoff sim study/spread.toml spread --corner slow --at temp=-40 --out $(STUDY_OUT)/slow_read -j 1
 	signoff sim study/spread.toml switch mirror --corner slow,fast --at temp=-40,25,125 --out $(STUDY_OUT)/headroom -j 2
+	signoff sim study/spread.toml precharge --corner slow,fast --at temp=-40,125 --out $(STUDY_OUT)/precharge -j 2
+	signoff sim study/spread.toml offswitch --corner fast --at temp=125 --samples 20 --out $(STUDY_OUT)/offswitch -j 2
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_125
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_25
 

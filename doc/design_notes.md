@@ -54,7 +54,7 @@ Two precharge devices were tried beside the drawn 0.6/0.13 um PMOS, both with th
 | two 1.2/0.13 um in series | 68.0 | 3.81, 0.30 | 4.31, 0.34 | 4.66, 0.38 | 4.99, 0.41 |
 | 0.6/0.2 um | 52.9 | 2.23, 0.28 | 2.44, 0.31 | 2.60, 0.33 | 2.75, 0.34 |
 
-Unlike the NMOS, the sg13_lv PMOS leaks less when longer. The 0.6/0.2 um device keeps the drain junction and the RBL load of the drawn one. Its 29 % lower current at slow has not been simulated against the 1.0 ns precharge budget, which the drawn device meets in 0.41 ns.
+Unlike the NMOS, the sg13_lv PMOS leaks less when longer. The 0.6/0.2 um device keeps the drain junction and the RBL load of the drawn one. Its 29 % lower current at slow lengthens the precharge of a column's RBL from VSS to 95 % of VDD from 0.41 to 0.55 ns at ss, 1.08 V, -40 C and from 0.44 to 0.65 ns at ss, 125 C, against the 1.0 ns budget (`signoff sim study/spread.toml precharge --corner slow,fast --at temp=-40,125`, schematic, 16 cells, read sense, an off switch and the wire estimate on RBL, PCH from a 100 ohm source with a 50 ps edge). At ff it takes 0.30 to 0.37 ns against 0.20 to 0.22 ns.
 
 ### Combined
 
@@ -73,7 +73,7 @@ The two series PMOS give 2.00 nA against the mean of two at 0.25 V, and the 0.5 
 
 The column switch, the mirror and the settling each limit how low the bitline can be held.
 
-- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and cuts off at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS leaks from its drain-source voltage, so the off switches' SBUS side must sit at the bitline bias. At 0.25 V across it a 0.3/0.13 um NMOS leaks about 0.9 nA at ff, 125 C (from the kit notes, 1.5 nA at 0.75 V less 40 %), and 15 such switches would add 13 nA to SBUS.
+- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and cuts off at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS with its source at VSS and 0.25 V across it leaks 0.90 nA at ff, 125 C (0.3/0.13 um, 0.43 to 2.1 nA over 20 mismatch samples), so 15 switches on discharged bitlines would add 13 nA to SBUS. With both terminals near a 0.25 V bias and the gate at VSS the same device leaks 0.49, 0.98 and 1.7 pA at 10, 30 and 100 mV across it, and at most 2.5 pA in the 20 samples (`signoff sim study/spread.toml offswitch --corner fast --at temp=125 --samples 20`, schematic), because its gate then sits 0.25 V below its source. The off switches' bitlines must therefore be held at the bias and never left to fall to VSS.
 - The calibration mirror keeps its current down to a low output. Against 1.08 V, 8 nA falls by 0.4 to 1.2 % at 0.35 V, by 2.3 to 2.5 % at 0.25 V at 125 C and by 13 % at 0.15 V (`signoff sim study/spread.toml mirror --corner slow,fast --at temp=-40,25,125`, schematic). At 0.25 V that uses most of the 3 % ratio budget, so the mirror should sink on the sensor side of the bias device, where about 1 V is left.
 - The bitline bias must be set by a device between SBUS and the sensor's input diode, such as an NMOS cascode whose gate sits one gate-source drop above the bias. It can only feed the column, so a bitline that starts at VDD falls only by the column's own current and what the mirror sinks on its side. With the 2 nA of the settling row, RBL and SBUS (about 85 fF) need 0.83 V x 85 fF / 2 nA = 35 us at ss, 1.08 V and 45 us at ff, 1.32 V, before the sensor's own 10.2 to 62.2 us (sensor bench). The sum comes within 3 us of the 100 us dwell, so each unselected bitline should wait at the bias instead of at VDD.
 
@@ -84,14 +84,14 @@ The set below is proposed for review before it is built. None of it has been sim
 | Part | Change | Reason |
 | --- | --- | --- |
 | leak_sensor | an NMOS cascode between SBUS and the input diode, its gate from a replica that holds SBUS at 0.25 V | cells' sigma from 3.31 to 1.59 nA |
-| column_switch | two NMOS per column in test mode, RBL to SBUS when selected and RBL to a bias line at the SBUS level otherwise | passes 0.25 V, holds every unselected bitline at the bias so a selection needs no settling, and leaves the off devices with millivolts across them |
+| column_switch | two NMOS per column in test mode, RBL to SBUS when selected and RBL to a bias line at the SBUS level otherwise | passes 0.25 V, holds every unselected bitline at the bias so a selection needs no settling, and leaves each off device with millivolts across it and its gate 0.25 V below its source (picoamps) |
 | bias line | a replica of the cascode that sources the unselected columns' current (about 15 x 13 nA at ff, 125 C) and sinks the bitlines' charge when TM rises | sets the unselected bitlines within millivolts of SBUS |
 | cal_mirror | output moved to the sensor side of the cascode | keeps its ratio, which loses 2.5 % at 0.25 V |
 | precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | precharge share of the spread from 1.51 to 0.34 nA at 0.25 V |
 | tester procedure | columns 2 to 15 judged against the mean of thresholds A and B | reference share from the square root of 2 to the square root of 1.5 |
 | bitcell | unchanged | every other read stack spreads as much or more |
 
-With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the leakage of the bias devices at the millivolts left across them, the offset between SBUS and the bias line, and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
+With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the cascode's gate-source voltage, which grows with the current and so lowers the bitline of a leakier column (about 39 mV for a 16 nA defect on a 12.7 nA column, which at the cells' 21 nA/V near 0.25 V takes about 0.8 nA from the defect and 0.5 nA from the reference plus 8 nA), and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
 
 ## Read sense trip point
 
