@@ -92,6 +92,17 @@ def test_wide_line_between_two_neighbours(tmp_path):
     assert rules_of(draw(tmp_path / "case.gds", boxes)) == ["Mn.e", "Mn.e"]
 
 
+def test_line_ends_facing_have_no_run(tmp_path):
+    boxes = [("Metal2", (0, 0, 0.4, 5)), ("Metal2", (0, 5.1, 0.2, 8))]
+    assert rules_of(draw(tmp_path / "case.gds", boxes)) == []
+
+
+def test_notch_of_one_wide_line(tmp_path):
+    # a u-shape of 0.5 um arms around a 0.22 um slot, drawn as three boxes that merge into one line
+    boxes = [("Metal3", (0, 0, 1.22, 0.5)), ("Metal3", (0, 0, 0.5, 3)), ("Metal3", (0.72, 0, 1.22, 3))]
+    assert rules_of(draw(tmp_path / "case.gds", boxes)) == ["Mn.e"]
+
+
 def test_spacing_reported_with_place(tmp_path):
     path = draw(tmp_path / "case.gds", beside("Metal2", 0.4, 0.22, 2.0))
     (violation,) = layout_rules.measure(path, "top", layout_rules.default_layer_file())
