@@ -224,20 +224,20 @@ The whole `.ci/run` took 83 minutes on 8 cores (11:49:32 to 13:12:20 UTC), of wh
 
 ## Own layout rule script
 
-The project measures two of the kit's rules on a GDS with a script of its own (`akeleakscreen/layout_rules.py`, run by `make rules` on the drawn read column). It reads the layer numbers by name from the kit's KLayout layer file (`libs.tech/klayout/tech/sg13g2.lyp` under `$PDK_ROOT`), prints every violation with its rule, layer, measured value and box in um, then the total as `violations = N`. It exits with 1 on any violation and with 2 when the file, the top cell, the layer file or every measured layer is missing or cannot be read.
+The project measures two of the kit's rules on a GDS with a script of its own (`akeleakscreen/layout_rules.py`, run by `make rules` on the drawn read column). It reads the layer numbers by name from the kit's KLayout layer file (`libs.tech/klayout/tech/sg13g2.lyp` under `$PDK_ROOT`, the numbers in the table below), prints every violation with its rule, layer, measured value and box in um, then the total as `violations = N`. It exits with 1 on any violation and with 2 when the file, the top cell, the layer file or every measured layer is missing or cannot be read.
 
 | Rule | Layers | Measured | Limit |
 | --- | --- | --- | --- |
-| LU.b | Activ, pSD, nSD block, NWell | every part of N+ Activ (Activ without pSD or the nSD block) outside NWell, to the nearest P+ substrate tie (Activ with pSD outside NWell) | 20 um at most |
-| M1.e | Metal1 | space beside a part wider than 0.3 um over a run above 1 um | 0.22 um at least |
+| LU.b | Activ (1/0), pSD (14/0), nSD block (7/21), NWell (31/0) | every part of N+ Activ (Activ without pSD or the nSD block) outside NWell, to the nearest P+ substrate tie (Activ with pSD outside NWell) | 20 um at most |
+| M1.e | Metal1 (8/0) | space beside a part wider than 0.3 um over a run above 1 um | 0.22 um at least |
 | M1.f | Metal1 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
-| Mn.e | Metal2 to Metal5 | space beside a part wider than 0.39 um over a run above 1 um | 0.24 um at least |
+| Mn.e | Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0) | space beside a part wider than 0.39 um over a run above 1 um | 0.24 um at least |
 | Mn.f | Metal2 to Metal5 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
-| TM2.bR | TopMetal2 | space beside a part wider than 5 um over a run above 50 um | 5 um at least |
+| TM2.bR | TopMetal2 (134/0) | space beside a part wider than 5 um over a run above 50 um | 5 um at least |
 
 The reach of a tie is its Minkowski sum with a 256-point circle of 20 um, so a corner is reached at its true distance (within 2 nm) and not at the diagonal of a square. The part of an N+ area beyond that reach is the violation, and its farthest point is printed. The wide part of a line is its opening by half the width, which removes a line of exactly that width, and a run must exceed its limit by at least 1 nm. Gaps are measured without shielding, because the wide part's own edges lie on the line's edges and would hide every gap. On Metal1 a 0.16 um line between 0.18 um spaces can sit inside 0.6 um, and a gap behind it is then counted as well. TM2.bR is measured everywhere, inductor regions included.
 
-The tests (`tests/test_layout_rules.py`, in `make test`) draw small layouts into a temporary folder with a known number of violations just inside and just outside each width, space and run limit on every metal, the 10 um cases, TopMetal2, and tie distances along an axis and across a corner, with N+ inside a well and ties inside a well, and they check that a missing file, a garbled file, a missing cell, a cell with no measured layer and an unreadable layer file fail. The script has run on two of the kit's own cells (sg13g2_dfrbp_1 and sg13g2_IOPadIn, 0 violations each) but not on the read column, which is not drawn yet.
+The tests (`tests/test_layout_rules.py`, in `make test`) draw small layouts into a temporary folder with a known number of violations just inside and just outside each width, space and run limit on every metal, the 10 um cases, TopMetal2, and tie distances along an axis and across a corner, with N+ inside a well, ties inside a well, facing line ends and the notch of one line, and they check that a missing file, a garbled file, a missing cell, a cell with no measured layer and an unreadable layer file fail. The script has run on two of the kit's own cells (sg13g2_dfrbp_1 and sg13g2_IOPadIn, 0 violations each) but not on the read column, which is not drawn yet.
 
 ## Open at the corners
 
