@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/akeleakscreen.toml
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
@@ -14,7 +16,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
 
-.PHONY: all netlist stimulus schematics test typ corners screen layout extract model-check check-args clean
+.PHONY: all netlist stimulus schematics test typ corners screen spread-study rules layout extract model-check check-args clean
 
 all: netlist
 
@@ -62,6 +64,27 @@ corners: check-args netlist
 
 screen: check-args netlist
 	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --at idef=$(IDEF) --at defect_column=$(COLUMN) --samples 0
+
+# column leakage spread from operating points, outside CI (study/spread.toml is not in signoff/)
+STUDY_OUT ?= build/study
+STUDY_SAMPLES ?= 20
+spread-study: netlist
+	$(PYTHON) study/gen_spread.py study/spread.sp
+	signoff sim study/spread.toml spread --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/fast_125 -j 2
+	signoff sim study/spread.toml spread --corner fast --at temp=25 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/fast_25 -j 2
+	signoff sim study/spread.toml spread --corner slow --at temp=-40 --out $(STUDY_OUT)/slow_read -j 1
+	signoff sim study/spread.toml switch mirror --corner slow,fast --at temp=-40,25,125 --out $(STUDY_OUT)/headroom -j 2
+	signoff sim study/spread.toml precharge --corner slow,fast --at temp=-40,125 --out $(STUDY_OUT)/precharge -j 2
+	signoff sim study/spread.toml offswitch --corner fast --at temp=125 --samples 20 --out $(STUDY_OUT)/offswitch -j 2
+	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_125
+	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_25
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn column
+RULES_GDS ?= build/layout/read_column.gds
+RULES_TOP ?= read_column
+rules:
+	@test -f $(RULES_GDS) || { echo "make rules: $(RULES_GDS) does not exist, the read column has to be drawn first" >&2; exit 1; }
+	$(PYTHON_EXE) -m akeleakscreen.layout_rules $(RULES_GDS) $(RULES_TOP)
 
 layout extract:
 	@echo "make $@: the read column is not drawn yet" >&2; exit 1

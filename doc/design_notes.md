@@ -10,7 +10,88 @@ The read-access NMOS is therefore 0.3 um by 0.13 um. A column of 16 such cells l
 
 ## Column-to-column spread
 
-The same operating points with the kit's mismatch models (four seeds, 16 columns each) give a column sigma of 2.9 nA at ff, 125 C, 0.9 V. The plan's budget is 1.6 nA for one sigma of the difference between two columns, and the spread found is 4.1 nA for that difference. Area cannot buy it back, because any longer or wider device leaks more, and a 1.5 um long device would leak 56 nA a column. The spread falls with the bitline voltage (1.56 nA a column at 0.25 V), which points at a lower SBUS level as the next lever. The screen_mismatch row stays in the pending list until a fix is found.
+The same operating points with the kit's mismatch models (four seeds, 16 columns each) give a column sigma of 2.9 nA at ff, 125 C, 0.9 V. The plan's budget is 1.6 nA for one sigma of the difference between two columns, and the spread found is 4.1 nA for that difference. Area cannot buy it back, because any longer or wider device leaks more, and a 1.5 um long device would leak 56 nA a column. The spread falls with the bitline voltage (1.56 nA a column at 0.25 V), which points at a lower SBUS level as the next lever. The levers are measured in "Column leakage spread" below, and the screen_mismatch row stays in the pending list until the change proposed there is built.
+
+## Column leakage spread
+
+In test mode the selected column's current is the leakage of its 16 read stacks, less what its precharge PMOS feeds into RBL from VDD. Both were measured apart from operating points of 16 columns, each part on its own ammeter at a held bitline voltage, with the kit's mismatch models at ff, 1.32 V, 125 C (`make spread-study`, which runs `signoff sim study/spread.toml spread --corner fast --at temp=125 --samples 20`, schematic). The study configuration lives in `study/`, outside `signoff/`, so CI never runs it. Samples 1 to 20 are signoff's fixed seeds. The real bitcell is held at Q = VDD through its write port, which leaves its read stack exactly as in test mode, and the other read stacks are copies of it in the deck with the kit's devices. A column's error against its threshold is its current less the reference's. The figures below take every column and every pair of columns of a sample as the reference in turn. With the tester's own choice (columns 0 and 1) the same draws give 4.16 nA for a column less one reference at 1.08 V, which is the 4.1 nA of the first circuit.
+
+Currents are in nA. Each sigma is that of one column over the 320 columns of the 20 samples.
+
+| Bitline (V) | Cells mean | Cells sigma | Precharge mean | Precharge sigma | Column mean | Column sigma | Less one reference | Less mean of two |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.08 (today) | 31.44 | 3.31 | 4.74 | 0.80 | 26.70 | 3.44 | 4.81 | 4.16 |
+| 0.75 | 25.59 | 2.68 | 6.04 | 1.04 | 19.55 | 2.92 | 4.07 | 3.53 |
+| 0.50 | 20.72 | 2.16 | 7.16 | 1.25 | 13.57 | 2.54 | 3.54 | 3.07 |
+| 0.25 | 15.46 | 1.59 | 8.47 | 1.51 | 6.99 | 2.24 | 3.13 | 2.71 |
+
+The cells' sigma stays near 10.5 % of their mean at every bias, so a lower bitline cuts it in proportion to the current. The precharge PMOS leaks more as the bitline falls, because its drain-source voltage grows, and at 0.25 V its share of the spread equals the cells'.
+
+At ff, 1.32 V, 25 C (the same study at `--at temp=25`, 20 samples, schematic) a column of the drawn design leaks 0.60 nA with a sigma of 0.10 nA at 1.08 V, and 0.15 nA for a column less one reference, so the spread only matters at 125 C.
+
+### Read stack
+
+The read stack was tried with the access device at the RBL side (as drawn) and with the data device there, each with the access device 0.15, 0.3 and 0.5 um wide at L = 0.13 um (the data device stays 0.5/0.13 um). Cells only, mean and sigma in nA at fast, 125 C, and the read current of one stack at ss, 1.08 V, -40 C with RBL, RWL and Q at VDD (`signoff sim study/spread.toml spread --corner slow --at temp=-40`, schematic, no mismatch):
+
+| Read stack | Read current at slow (uA) | 1.08 V | 0.75 V | 0.50 V | 0.25 V |
+| --- | --- | --- | --- | --- | --- |
+| access side, W 0.15 um | 36.3 | 38.61, 6.01 | 32.71, 5.08 | 27.69, 4.29 | 22.13, 3.41 |
+| access side, W 0.3 um | 42.2 | 31.92, 3.21 | 25.98, 2.60 | 21.04, 2.09 | 15.69, 1.54 |
+| access side, W 0.5 um | 55.3 | 49.08, 3.96 | 39.18, 3.14 | 31.04, 2.47 | 22.33, 1.75 |
+| data side, W 0.15 um | 33.0 | 38.00, 6.24 | 32.42, 5.35 | 27.34, 4.51 | 21.37, 3.59 |
+| data side, W 0.3 um | 39.3 | 31.71, 3.31 | 25.98, 2.72 | 20.94, 2.18 | 15.11, 1.61 |
+| data side, W 0.5 um | 55.3 | 48.61, 3.84 | 39.21, 3.11 | 30.96, 2.44 | 21.77, 1.73 |
+
+Every variant meets the 25 uA read current of the architecture at slow. The drawn stack (0.3 um, access device at RBL) has the least sigma at every bias. A 0.15 um device leaks more and spreads twice as much (the narrow-width effect), and a 0.5 um device leaks 44 to 56 % more for a sigma 14 to 23 % higher. The order changes neither figure by more than the sampling noise (about 6 % on a sigma from 320 columns).
+
+### Precharge
+
+Two precharge devices were tried beside the drawn 0.6/0.13 um PMOS, both with the gate at VDD as in test mode: two 1.2/0.13 um PMOS in series, and one 0.6/0.2 um PMOS. The precharge current is that of one device into RBL at VSS with its gate at VSS, at ss, 1.08 V, -40 C (same slow run).
+
+| Precharge | Current at slow (uA) | 1.08 V | 0.75 V | 0.50 V | 0.25 V |
+| --- | --- | --- | --- | --- | --- |
+| 0.6/0.13 um (drawn) | 74.8 | 4.74, 0.80 | 6.04, 1.04 | 7.16, 1.25 | 8.47, 1.51 |
+| two 1.2/0.13 um in series | 68.0 | 3.81, 0.30 | 4.31, 0.34 | 4.66, 0.38 | 4.99, 0.41 |
+| 0.6/0.2 um | 52.9 | 2.23, 0.28 | 2.44, 0.31 | 2.60, 0.33 | 2.75, 0.34 |
+
+Unlike the NMOS, the sg13_lv PMOS leaks less when longer. The 0.6/0.2 um device keeps the drain junction and the RBL load of the drawn one. Its 29 % lower current at slow lengthens the precharge of a column's RBL from VSS to 95 % of VDD from 0.41 to 0.55 ns at ss, 1.08 V, -40 C and from 0.44 to 0.65 ns at ss, 125 C, against the 1.0 ns budget (`signoff sim study/spread.toml precharge --corner slow,fast --at temp=-40,125`, schematic, 16 cells, read sense, an off switch and the wire estimate on RBL, PCH from a 100 ohm source with a 50 ps edge). At ff it takes 0.30 to 0.37 ns against 0.20 to 0.22 ns.
+
+### Combined
+
+The drawn bitcell with the 0.6/0.2 um precharge (same runs). The whole error adds the search step (0.5 mV, uniform), latch noise of 0.5 mV rms in both the search and the strobe, and 1 % mirror sigma on 8 nA, at 40 mV per doubling near the column's current plus 8 nA. Together they are 0.3 to 0.5 nA, which moves the sigma by 0.02 to 0.03 nA.
+
+| Bitline (V) | Column mean | Column sigma | Less one reference | Less mean of two | Whole error, one reference | Whole error, mean of two |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1.08 | 29.21 | 3.32 | 4.66 | 4.03 | 4.68 | 4.06 |
+| 0.75 | 23.15 | 2.70 | 3.78 | 3.27 | 3.80 | 3.30 |
+| 0.50 | 18.13 | 2.18 | 3.05 | 2.64 | 3.07 | 2.66 |
+| 0.25 | 12.71 | 1.62 | 2.27 | 1.97 | 2.29 | 1.99 |
+
+The two series PMOS give 2.00 nA against the mean of two at 0.25 V, and the 0.5 um read stack gives 2.18 to 2.20 nA of whole error with either of the two. Judging columns 2 to 15 against the mean of both thresholds cuts the reference's share from the square root of 2 to the square root of 1.5, as planned. Columns 0 and 1 are still judged against one reference each.
+
+### Cost of a low bitline
+
+The column switch, the mirror and the settling each limit how low the bitline can be held.
+
+- The selected PMOS T-switch passes a column's current with its gate at VSS only while SBUS is high enough. With SBUS held at 0.75 V it drops at most 9.3 mV at 64 nA over ss and ff at -40, 25 and 125 C. At 0.5 V it drops 300 mV at 2 nA at ss, -40 C and cuts off at 24 nA at ss, 25 C, and at 0.35 V or 0.25 V it cuts off at every corner (`signoff sim study/spread.toml switch --corner slow,fast --at temp=-40,25,125`, schematic, an ideal current sink standing for the column). A bitline below about 0.75 V therefore needs NMOS switches (gate at VDD, more than 0.8 V of drive at 0.25 V). An off NMOS with its source at VSS and 0.25 V across it leaks 0.90 nA at ff, 125 C (0.3/0.13 um, 0.43 to 2.1 nA over 20 mismatch samples), so 15 switches on discharged bitlines would add 13 nA to SBUS. With both terminals near a 0.25 V bias and the gate at VSS the same device leaks 0.49, 0.98 and 1.7 pA at 10, 30 and 100 mV across it, and at most 2.5 pA in the 20 samples (`signoff sim study/spread.toml offswitch --corner fast --at temp=125 --samples 20`, schematic), because its gate then sits 0.25 V below its source. The off switches' bitlines must therefore be held at the bias and never left to fall to VSS.
+- The calibration mirror keeps its current down to a low output. Against 1.08 V, 8 nA falls by 0.4 to 1.2 % at 0.35 V, by 2.3 to 2.5 % at 0.25 V at 125 C and by 13 % at 0.15 V (`signoff sim study/spread.toml mirror --corner slow,fast --at temp=-40,25,125`, schematic). At 0.25 V that uses most of the 3 % ratio budget, so the mirror should sink on the sensor side of the bias device, where about 1 V is left.
+- The bitline bias must be set by a device between SBUS and the sensor's input diode, such as an NMOS cascode whose gate sits one gate-source drop above the bias. It can only feed the column, so a bitline that starts at VDD falls only by the column's own current and what the mirror sinks on its side. With the 2 nA of the settling row, RBL and SBUS (about 85 fF) need 0.83 V x 85 fF / 2 nA = 35 us at ss, 1.08 V and 45 us at ff, 1.32 V, before the sensor's own 10.2 to 62.2 us (sensor bench). The sum comes within 3 us of the 100 us dwell, so each unselected bitline should wait at the bias instead of at VDD.
+
+### Proposed change
+
+The set below is proposed for review before it is built. None of it has been simulated as a circuit yet.
+
+| Part | Change | Reason |
+| --- | --- | --- |
+| leak_sensor | an NMOS cascode between SBUS and the input diode, its gate from a replica that holds SBUS at 0.25 V | cells' sigma from 3.31 to 1.59 nA |
+| column_switch | two NMOS per column in test mode, RBL to SBUS when selected and RBL to a bias line at the SBUS level otherwise | passes 0.25 V, holds every unselected bitline at the bias so a selection needs no settling, and leaves each off device with millivolts across it and its gate 0.25 V below its source (picoamps) |
+| bias line | a replica of the cascode that sources the unselected columns' current (about 15 x 13 nA at ff, 125 C) and sinks the bitlines' charge when TM rises | sets the unselected bitlines within millivolts of SBUS |
+| cal_mirror | output moved to the sensor side of the cascode | keeps its ratio, which loses 2.5 % at 0.25 V |
+| precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | precharge share of the spread from 1.51 to 0.34 nA at 0.25 V |
+| tester procedure | columns 2 to 15 judged against the mean of thresholds A and B | reference share from the square root of 2 to the square root of 1.5 |
+| bitcell | unchanged | every other read stack spreads as much or more |
+
+With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the cascode's gate-source voltage, which grows with the current and so lowers the bitline of a leakier column (about 39 mV for a 16 nA defect on a 12.7 nA column, which at the cells' 21 nA/V near 0.25 V takes about 0.8 nA from the defect and 0.5 nA from the reference plus 8 nA), and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
 
 ## Read sense trip point
 
@@ -140,6 +221,23 @@ One run on one core (schematic), from the CI run of this design (`.ci/run` on a 
 | typical | 1 | 955 s CPU on KLU with a 1e12 ohm shunt | 10,099 | 16 |
 
 The whole `.ci/run` took 83 minutes on 8 cores (11:49:32 to 13:12:20 UTC), of which `signoff run` took 4,963 s of wall time and 33,222 s of user and 93 s of system CPU (555 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 85 % of the CPU. The typical run starts last (at 67 minutes into the signoff run) and runs alone for its last 13 minutes, so it sets the end of CI.
+
+## Own layout rule script
+
+The project measures two of the kit's rules on a GDS with a script of its own (`akeleakscreen/layout_rules.py`, run by `make rules` on the drawn read column). It reads the layer numbers by name from the kit's KLayout layer file (`libs.tech/klayout/tech/sg13g2.lyp` under `$PDK_ROOT`, the numbers in the table below), prints every violation with its rule, layer, measured value and box in um, then the total as `violations = N`. It exits with 1 on any violation and with 2 when the file, the top cell, the layer file or every measured layer is missing or cannot be read.
+
+| Rule | Layers | Measured | Limit |
+| --- | --- | --- | --- |
+| LU.b | Activ (1/0), pSD (14/0), nSD block (7/21), NWell (31/0) | every part of N+ Activ (Activ without pSD or the nSD block) outside NWell, to the nearest P+ substrate tie (Activ with pSD outside NWell) | 20 um at most |
+| M1.e | Metal1 (8/0) | space beside a part wider than 0.3 um over a run above 1 um | 0.22 um at least |
+| M1.f | Metal1 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
+| Mn.e | Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0) | space beside a part wider than 0.39 um over a run above 1 um | 0.24 um at least |
+| Mn.f | Metal2 to Metal5 | space beside a part wider than 10 um over a run above 10 um | 0.6 um at least |
+| TM2.bR | TopMetal2 (134/0) | space beside a part wider than 5 um over a run above 50 um | 5 um at least |
+
+The reach of a tie is its Minkowski sum with a 256-point circle of 20 um, so a corner is reached at its true distance (within 2 nm) and not at the diagonal of a square. The part of an N+ area beyond that reach is the violation, and its farthest point is printed. The wide part of a line is its opening by half the width, which removes a line of exactly that width, and a run must exceed its limit by at least 1 nm. Gaps are measured without shielding, because the wide part's own edges lie on the line's edges and would hide every gap. On Metal1 a 0.16 um line between 0.18 um spaces can sit inside 0.6 um, and a gap behind it is then counted as well. TM2.bR is measured everywhere, inductor regions included.
+
+The tests (`tests/test_layout_rules.py`, in `make test`) draw small layouts into a temporary folder with a known number of violations just inside and just outside each width, space and run limit on every metal, the 10 um cases, TopMetal2, and tie distances along an axis and across a corner, with N+ inside a well, ties inside a well, facing line ends and the notch of one line, and they check that a missing file, a garbled file, a missing cell, a cell with no measured layer and an unreadable layer file fail. The script has run on two of the kit's own cells (sg13g2_dfrbp_1 and sg13g2_IOPadIn, 0 violations each) but not on the read column, which is not drawn yet.
 
 ## Open at the corners
 
