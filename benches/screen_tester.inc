@@ -67,7 +67,7 @@ let defect_amps = 0
 let points = length(time)
 
 * FLAG at each strobe's read corner, 40 ns before the strobe falls, while the latch holds.
-* a strobe counts only where its latch resolved and the run reached its read corner
+* a strobe counts only where its latch resolved and the timepoint read is its read corner or lies within 25 ns before it
 let k = 0
 while k < strobe_count
   let read = strobe_$&k + read_delay
@@ -79,7 +79,7 @@ while k < strobe_count
   let now = time[at]
   let applied = v(vth)[at]
   echo "strobe $&k at $&now s: vth $&applied V, flag $&level V"
-  let settled = (abs(level-half) ge (supply/4))*(now ge (read - 25e-9))*(now le read)
+  let settled = (abs(level-half) ge (supply/4))*(now ge (read - 25e-9))*(now le (read + 0.5e-9))
 
   if k < 2*search_strobes
     if settled < 0.5

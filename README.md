@@ -58,7 +58,7 @@ The tests (the Python measurements, on synthetic waveforms with known answers):
 
     make test
 
-Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation. `make rules` measures LU.b and the wide-metal spacing rules on `build/layout/read_column.gds` with the project's own script, and stops with an error while that file does not exist. `make spread-study` reruns the column leakage study of the design notes (about 10 minutes on two cores, outside CI).
+Other targets are `make corners CORNER=slow TEMP=-40`, `make screen CORNER=fast TEMP=125 IDEF=16n COLUMN=3` (adds the defect to one column, column 9 unless COLUMN is given, at the given corner, and prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature, current or column stops with an error before any simulation. `make rules` measures LU.b and the wide-metal spacing rules on `build/layout/read_column.gds` with the project's own script, and stops with an error while that file does not exist. `make spread-study` reruns the column leakage study of the design notes (about 10 minutes on two cores, outside CI).
 
 ## Sign-off
 

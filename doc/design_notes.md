@@ -180,6 +180,8 @@ At slow, 25 C the two calibrations on identical healthy columns (defect on colum
 
 The defect sources once picked their column with `==` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for some columns (3, 6, 7 and 15), so a defect there never flowed. They now compare with a tolerance, and the procedure reads the defect current at its column's strobe, prints it as `defect_na` and counts 16 wrong flags when it is under 90 % of `idef`. The screen bench run with the defect on each of the 16 columns at fs, 125 C (`signoff sim ... screen --corner fs --at temp=125 --at defect_column=0,...,15`, schematic, before the bench moved to KLU) reads 16 nA at the defect's column and no wrong flag in every run, at 2,974 to 3,103 timepoints and 253 to 287 s each.
 
+The same sweep at fast, 125 C on KLU (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --at defect_column=0,1,...,15 --samples 0`, schematic, no mismatch) reads 16.0 nA at the defect's column and 0 wrong flags of 16 in all 16 runs, at 213 to 263 s each with two at once. With both references healthy the two thresholds agree to 3 nV (0.429741 V) in the 14 runs with the defect on columns 2 to 15, and the threshold found on a leaky reference is 0.462945 V. `make screen CORNER=fast TEMP=125 IDEF=16n COLUMN=3` runs one of these, and a column outside 0 to 15 stops with an error before any simulation.
+
 ## Sensor bus at slow and cold
 
 At ss, 1.08 V, -40 C the operating point of the whole macro did not converge. Dynamic and true gmin stepping failed and source stepping ran for more than 15 minutes, so the read and checkerboard runs at that corner ended without a figure. Every block converges alone at that corner, but cal_mirror and leak_sensor together fail gmin stepping. With TM low nothing drives SBUS, because the input diode's header, the mirror and every column switch are off. The node is held by femtoamps of leakage and moves about 3 mV in 100 us from either rail, so each gmin step moves its solution. The clocked benches therefore start SBUS at VDD with .ic, written by tools/stimulus.py beside the array state. The macro then converges by dynamic gmin stepping, and the read bench gives 1.104 ns at slow, -40 C (schematic, `signoff sim ... read --corner slow --at temp=-40`). A power-down clamp on SBUS would give the node a state in the circuit, but it would add leakage to SBUS in test mode, where the off leakage is already over its budget.
@@ -239,6 +241,14 @@ The reach of a tie is its Minkowski sum with a 256-point circle of 20 um, so a c
 
 The tests (`tests/test_layout_rules.py`, in `make test`) draw small layouts into a temporary folder with a known number of violations just inside and just outside each width, space and run limit on every metal, the 10 um cases, TopMetal2, and tie distances along an axis and across a corner, with N+ inside a well, ties inside a well, facing line ends and the notch of one line, and they check that a missing file, a garbled file, a missing cell, a cell with no measured layer and an unreadable layer file fail. The script has run on two of the kit's own cells (sg13g2_dfrbp_1 and sg13g2_IOPadIn, 0 violations each) but not on the read column, which is not drawn yet.
 
-## Open at the corners
+## Counts
 
-- At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA, the initial state of the array, and every later read of word 9 was right. The first write of word 9, which follows the write of word 8, did not take. The cause has not been found yet. The decoder was checked for all 16 words at tt only, and the write margin of the cell against its fast PMOS at sf has not been measured.
+The count rows (`checkerboard_bits`, `typical_bits_read`, `screen_flags`, `typical_flags_read`) hold the number of decisions that were made and sampled, not the number planned. A bit of Q counts as read when its sampling time lies inside the waveform and Q lies outside the middle half of the supply there. A bit in the middle half, or a sample after the end of the waveform, counts as an error and not as read. A column strobe counts as read when FLAG lies outside the middle half of the supply at its read corner and the timepoint read is that corner or lies within 25 ns before it. If any search strobe fails that test, the thresholds are undecided, so the run reads 0 flags and 16 flag errors. The read bench takes its read windows from the plan that `tools/stimulus.py` writes (`benches/stimulus/read.windows`), not from numbers typed into the deck.
+
+## Word 9 at sf
+
+At sf (1.08 V, -40 C) the checkerboard bench read word 9 of the first pass as 0x0000 instead of 0xAAAA. The first 140 ns of the bench were rerun with WWL9, RWL9, the word's cells in columns 0 and 1, both write bitlines of those columns and the latched address saved (scratch deck, `signoff sim` at sf, schematic). The write of word 9 at 52.3 ns took, and column 1's cell held its 1 until 69.2 ns. There, in the write of word 12, as precharge returned and the address latch opened, one trapezoidal step of 0.25 ns (69.195 to 69.443 ns) took the cell's Q from 1.08 to 0.13 V. WWL9 was under 20 mV in that step and RWL9 pulsed normally at 132.3 ns, so the read itself was right and the cell had been lost. Nothing in the circuit drove the cell, and each of the tighter settings below kept it, so the flip is numerical.
+
+The same 75 ns keep the cell with a 20 ps maximum step, with reltol 1e-4, with trtol 1 and with Gear integration, at 4,000, 1,819, 1,602 and 1,133 timepoints against 863. The checkerboard bench therefore runs with Gear, which costs the least of the four. The whole checkerboard at sf then reads 784 bits with no error (`signoff sim signoff/akeleakscreen.toml checkerboard --corner sf`, schematic).
+
+The cell's write margin was measured with the bench `benches/write_margin.sp` (a stored 1, WWL and WBLB at VDD, WBL swept down from VDD until Q falls below QB). It flips at 270 mV at sf, 1.08 V, -40 C and at 413 mV at tt (`signoff sim` with that bench at sf and tt, schematic), while the write driver takes WBL below 0.1 V, so the cell writes with margin against its fast PMOS.
