@@ -45,6 +45,39 @@ def sensor(folder):
     return {"slope_mv": slope * 1e3, "settle_us": settle * 1e6}
 
 
+def kick(folder):
+    wave = read(folder / "kick_wave.txt")
+    time, strobe, sout = wave.scale, wave["stb"], wave["sout"]
+    half = float(np.max(strobe)) / 2
+    rise = crossing_time(time, strobe, half, "rise")
+    fall = crossing_time(time, strobe, half, "fall", after=rise) if rise is not None else None
+    if rise is None or fall is None:
+        raise PostError(f"{wave.path}: no complete strobe on stb")
+
+    # decided once the latch outputs stand half a supply apart
+    split = np.abs(wave["on"] - wave["op"])
+    late = (time > rise) & (split > half)
+    if not late.any():
+        raise PostError(f"{wave.path}: the latch does not decide during the strobe")
+    decision = time[np.argmax(late)]
+    if decision >= fall:
+        raise PostError(f"{wave.path}: the latch decides only after the strobe falls")
+
+    before = float(np.interp(rise, time, sout))
+    during = (time >= rise) & (time <= fall)
+    deviation = sout[during] - before
+    recovery = fall + 20e-9
+    if recovery > time[-1]:
+        raise PostError(f"{wave.path}: waveform ends before 20 ns after the strobe falls")
+    return {
+        "sout_v": before,
+        "decision_ns": (decision - rise) * 1e9,
+        "decision_mv": (float(np.interp(decision, time, sout)) - before) * 1e3,
+        "peak_mv": float(deviation[np.argmax(np.abs(deviation))]) * 1e3,
+        "recovery_mv": (float(np.interp(recovery, time, sout)) - before) * 1e3,
+    }
+
+
 def read_access(folder):
     wave = read(folder / "read_wave.txt")
     time, clock = wave.scale, wave["clk"]
@@ -104,6 +137,7 @@ def readback(folder, plan_path):
 BENCHES = {
     "hold": hold,
     "sensor": sensor,
+    "kick": kick,
     "read": read_access,
     "checkerboard": lambda folder: readback(folder, Path("benches/stimulus/checkerboard.plan")),
     "typical": lambda folder: readback(folder, Path("benches/stimulus/typical.plan")),

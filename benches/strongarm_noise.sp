@@ -1,21 +1,21 @@
 * strongarm input-referred noise, an estimate from .noise
 vsupply vdd 0 {vdd}
 
-* sensor at 16 nA sets the common level of both inputs
+* the sensor at 16 nA drives the latch input, vin only marks the input for the referral
 vtm tm_tester 0 {vdd}
 rtm tm_tester tm 100
 iical 0 ical 160n
 cical ical 0 100p
 rical ical 0 10g
 xmir ical sbus 0 cal_mirror
-xsns sbus sout_level tm vdd vdd 0 leak_sensor
+xsns sbus sout tm vdd vdd 0 leak_sensor
 csbus sbus 0 10f
+vin in sout dc 0 ac 1
 
-* latch under test, both inputs from low-impedance sources
-vin in_tester 0 dc 0.5 ac 1
-rin in_tester in 100
+* threshold from the tester through its 10k and 1p
 vref ref_tester 0 dc 0.5
-rref ref_tester ref 100
+rref ref_tester ref 10k
+cref ref 0 1p
 vstb stb_tester 0 dc 0 pulse(0 {vdd} 1n 50p 50p 60n 120n)
 rstb stb_tester stb 100
 xsa in ref stb flag vdd 0 strongarm
@@ -35,8 +35,7 @@ set x_bias = $&x_bias
 set stb_half = $&stb_half
 
 op
-let level = v(sout_level)
-alter vin dc = $&level
+let level = v(sout)
 alter vref dc = $&level
 
 * integration time: strobe edge to the fall of x1 by 40 % of the supply

@@ -259,6 +259,47 @@ def test_post_sensor_missing_column(tmp_path):
     assert post.main(["sensor", str(tmp_path)]) == 1
 
 
+def write_kick(folder):
+    # strobe 20 to 100 ns, outputs split at 30 ns, sout dips 3 mV and recovers with 5 ns
+    t = np.arange(0, 200e-9, 10e-12)
+    strobe = 1.2 * np.clip((t - 20e-9) / 0.1e-9 + 0.5, 0, 1) * np.clip((100e-9 - t) / 0.1e-9 + 0.5, 0, 1)
+    negative = 1.2 - 1.2 * np.clip((t - 25e-9) / 10e-9, 0, 1) * (t < 100e-9)
+    positive = np.full_like(t, 1.2)
+    after = np.clip(t - 20e-9, 0, None)
+    output = 0.6 - 3e-3 * (t >= 20e-9) * np.exp(-after / 5e-9) * (after / 5e-9)
+    write_wave(folder / "kick_wave.txt", ["time", "stb", "sout", "on", "op"], [t, strobe, output, negative, positive])
+
+
+def test_post_kick(tmp_path, capsys):
+    write_kick(tmp_path)
+    assert post.main(["kick", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["sout_v"] == pytest.approx(0.6, abs=1e-6)
+    assert result["decision_ns"] == pytest.approx(10, abs=0.02)
+    # at 30 ns: 3 mV * 2 * exp(-2)
+    assert result["decision_mv"] == pytest.approx(-6e-3 * math.exp(-2) * 1e3, abs=2e-3)
+    assert result["peak_mv"] == pytest.approx(-3 * math.exp(-1), abs=2e-3)
+    assert abs(result["recovery_mv"]) < 1e-3
+
+
+def test_post_kick_no_decision(tmp_path):
+    write_kick(tmp_path)
+    path = tmp_path / "kick_wave.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    for row in rows[1:]:
+        row[3] = "1.2000000e+00"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert post.main(["kick", str(tmp_path)]) == 1
+
+
+def test_post_kick_garbled(tmp_path):
+    write_kick(tmp_path)
+    path = tmp_path / "kick_wave.txt"
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:1] + [line[:20] for line in text[1:50]] + text[50:]) + "\n")
+    assert post.main(["kick", str(tmp_path)]) == 1
+
+
 def write_read(folder, delays, plan=None, wrong_bit=None):
     # clk rises at 2 ns in every 10 ns window, bit k of window n switches at edge + delays[n][k]
     supply = 1.2

@@ -46,7 +46,7 @@ All figures are from the schematic, simulated by the benches at the corners that
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
 | Model against transistors, sequencer, flow, drawn column | | not built yet | open |
 
-The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget). The StrongARM's input-referred noise is 0.36 to 0.48 mV rms at tt, 25 C, ss at 25 and 125 C and sf, 125 C, an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis.
+The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget). With the sensor as its source, the StrongARM's input-referred noise is 0.40 to 0.54 mV rms over the ten corner and temperature pairs and over the 0.5 mV budget at ss (0.521 mV at 25 C, 0.539 mV at 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis. The kick bench moves SOUT by 0.85 mV at the latch's decision and 1.56 mV at most during the strobe at tt, 25 C (0.76 and 1.62 mV at fast, 125 C).
 
 ## Commands
 

@@ -48,10 +48,70 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units are 15 segments of 0.3/10 um.
 - The mirror leaks 0.21 nA into SBUS at ICAL = 0, ff, 125 C, because long NMOS are near threshold at zero gate voltage.
 - The sensor bench reports 0.97 nA of off leakage from the mirror and 16 switches at fast, 125 C, over the 0.5 nA budget. How it splits between the two has not been measured.
-- The StrongARM takes about 3.6 fC from each input as it strobes, and SOUT is driven through megohms. On the sensor and latch alone, with 40 nA into SBUS, a strobe pulled SOUT down by 123 mV at tt, 25 C and by 60 mV at ff, 125 C, and the search found the kicked level. A 2 pF MIM capacitor (36 by 36 um) on SOUT holds the dip to 1.8 mV at tt, 25 C (0.94 pF gave 3.6 mV). The settling from a bitline at VDD grew from 0.48 to 5.9 us to 10.2 to 62.2 us, worst at slow, 125 C (sensor bench, `signoff sim ... sensor`), inside the 100 us dwell. A push-pull output stage would hold SOUT without slowing it, but it is not built (see the pending list).
+- The StrongARM takes about 3.6 fC from each input as it strobes, and SOUT is driven through megohms. On the sensor and latch alone, with 40 nA into SBUS, a strobe pulled SOUT down by 123 mV at tt, 25 C and by 60 mV at ff, 125 C, and the search found the kicked level. A 2 pF MIM capacitor (36 by 36 um) on SOUT holds the dip to 1.8 mV at tt, 25 C (0.94 pF gave 3.6 mV). The settling from a bitline at VDD grew from 0.48 to 5.9 us to 10.2 to 62.2 us, worst at slow, 125 C (sensor bench, `signoff sim ... sensor`), inside the 100 us dwell. A push-pull output stage would hold SOUT without slowing it, but it is not built (see Sensor gain stages).
 - With a 2 ns maximum step ngspice flipped 0.5 mV latch decisions. The latch benches use 20 to 50 ps around the strobe edge.
 - The SR latch came out of the operating point with FLAG and FLAGB both at 0.6 V, drawing 33 uA. Every bench sets them with .ic.
 - 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail give 0.36 to 0.48 mV rms.
+
+## Sensor gain stages
+
+The specification's sensor has two push-pull inverter gain stages behind the input diode. A trial version kept the present front end (the input diode, four mirror copies and the stack of four diode-connected NMOS) and put two inverters after it, each loaded by a diode-connected inverter of its own size. Such a pair follows its input with a gain of one, because the load obeys the same current law as the inverter that drives it, and it drives SOUT through the conductance of the second load instead of through megohms. With 4/4 um PMOS and 0.3/4 um NMOS the pair drew 8.8 to 10.9 uA from VDD at tt, 25 C.
+
+The pair failed the slope at most corners. Its small-signal gain stays above 0.7 only over a window that follows the supply, while the stack voltage follows the NMOS threshold and the temperature. The figures below come from hand-written scratch decks outside CI (kit models, an ideal current sink on SBUS, DC sweeps), with the gain stages at 4/4 um PMOS and 0.3/4 um NMOS.
+
+| Corner | Window of the inverter pair | Stack voltage at 2 and 64 nA |
+| --- | --- | --- |
+| tt, 1.20 V, 25 C | 0.47 to 0.87 V | 0.53 to 0.79 V |
+| ss, 1.08 V, 25 C | 0.39 to 0.82 V | 0.70 to 0.93 V |
+| ff, 1.32 V, 125 C | 0.62 to 0.94 V | 0.13 to 0.47 V |
+
+The least change over one octave from 2 to 64 nA, the measure of the slope row, was as follows (mV per doubling). In the second trial the first inverter is half the width of its load and the second twice the width of its load, which keeps the middle node away from the rails with the same overall gain.
+
+| Trial | tt 25 C | tt 125 C | ss 25 C | ss 125 C | ff 25 C | ff 125 C | sf 25 C | sf 125 C | fs 25 C | fs 125 C |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| equal stages | 45.0 | 4.9 | 15.3 | 49.5 | 9.4 | 1.5 | 24.9 | 11.6 | 35.3 | 2.9 |
+| first at 0.5, second at 2 | 45.6 | 14.5 | 24.6 | 51.5 | 31.0 | 5.0 | 33.0 | 33.8 | 47.1 | 8.7 |
+
+A transimpedance first stage was tried as well, an inverter with a diode-connected PMOS from its input to its output carrying four copies of the column current. Its input sits at the trip point, but the feedback device drops 0.35 to 0.45 V at these currents, so its output stood at 0.1 to 0.3 V at tt, 25 C and near VSS at ss, and the second stage saw almost none of the signal (1.5 to 25 mV per doubling over the corners).
+
+The cause is common to every single-ended chain. The stack adds four subthreshold gate-source voltages, and at 2 nA it stands at 0.53 V at tt, 25 C, 0.29 V at tt, 125 C, 0.70 V at ss, 25 C and 0.13 V at ff, 125 C. That spread is about 11 times the slope per doubling at tt, 25 C, and a voltage gain after the stack multiplies the spread as much as the slope. An inverter cannot follow that level, because its trip point is set by the supply. The spread has to be removed before any voltage gain, for example by referring the stages to a replica of the front end that runs from a known current, and such a reference is not part of the specification's description of the sensor. The macro therefore keeps the one-stage sensor, and the second stage stays on the pending list.
+
+### Benches of the present sensor
+
+The kick bench (`signoff sim signoff/akeleakscreen.toml kick`) selects one column, puts 80 nA into ICAL, sets VTH to the settled SOUT and strobes once for 80 ns. Its post reports SOUT before the strobe, the time from the strobe to the point where the latch outputs stand half a supply apart, and the change of SOUT at that point, at its largest during the strobe and 20 ns after the strobe falls. The 2 pF MIM holds it within 2 mV (schematic).
+
+| Corner | SOUT | Decision | At the decision | Largest | 20 ns after the fall |
+| --- | --- | --- | --- | --- | --- |
+| tt, 25 C | 0.644 V | 14.7 ns | -0.85 mV | -1.56 mV | +0.24 mV |
+| fast, 125 C | 0.425 V | 18.1 ns | -0.76 mV | -1.62 mV | 0.00 mV |
+
+The noise estimate (`benches/strongarm_noise.sp`, not part of CI) takes the latch input from the sensor at 16 nA through a zero-volt marker source and VTH from the tester's 10 kohm and 1 pF. It gives 0.40 to 0.54 mV rms (schematic, `signoff sim` with a configuration that holds only this bench), over the 0.5 mV budget at ss.
+
+| Corner | 25 C | 125 C |
+| --- | --- | --- |
+| tt | 0.427 mV | 0.477 mV |
+| slow (ss, 1.08 V) | 0.521 mV | 0.539 mV |
+| fast (ff, 1.32 V) | 0.399 mV | 0.496 mV |
+| sf | 0.446 mV | 0.495 mV |
+| fs | 0.415 mV | 0.462 mV |
+
+At ss the earlier deck, with both inputs from 100 ohm, gives 0.476 mV at 25 C and 0.481 mV at 125 C, and the sensor with VTH from 100 ohm gives 0.517 and 0.535 mV. The excess therefore comes from the sensor, about 0.2 mV rms added in quadrature at ss, 25 C, and not from the tester's network on VTH.
+
+The sensor bench at the crossing corners (`signoff sim signoff/akeleakscreen.toml sensor --corner slow --at temp=-40`, and `--corner fast --at vdd=1.08 --at temp=125`) gave 32.7 mV per doubling and 274.7 us of settling at ss, 1.08 V, -40 C, below the slope row and over the settling row although no row names -40 C, and 63.7 mV and 12.0 us at ff, 1.08 V, 125 C.
+
+The planted fault draws the tuning diode MNTA and MNTB at 20 um instead of 2 um (`tests/cases/tuning_width.patch`). On a patched copy the sensor bench gave 36.0 mV per doubling at fast, 125 C, against 64.7 mV without it, so the slope row catches it there. The other nine pairs stayed between 41.8 and 58.5 mV.
+
+The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9.5 minutes a run) holds one column with 80 nA into ICAL and searches the VTH at which the latch toggles, twice, each probe strobe following a strobe that decided 1 or 0. Each probe pair is its own transient from the operating point, with ten probes over 32 mV (31 uV resolution). Thresholds are given as VTH minus SOUT at the toggle, and their difference is converted to current with the sensor's local transimpedance, from the operating points at 80 and 90 nA into ICAL.
+
+| Corner | SOUT | Transimpedance | After a 1 | After a 0 | Difference |
+| --- | --- | --- | --- | --- | --- |
+| tt, 25 C | 0.644 V | 8.61 mV/nA | +0.516 mV | +0.328 mV | 0.19 mV, 0.022 nA |
+| fast, 125 C | 0.425 V | 2.81 mV/nA | +0.172 mV | +0.047 mV | 0.13 mV, 0.044 nA |
+
+The previous decision therefore moves the toggle point by four to six steps of the search, far less than the 5 to 10 mV that the screen runs showed at fast, 125 C. Those come from elsewhere in the screen run (the timestep and the settling of SOUT and VTH between strobes are still candidates).
+
+The noise bench runs from the same configuration (`signoff sim benches/studies.toml strongarm_noise --corner C --at temp=T`).
+
 
 ## Screen search
 
