@@ -78,12 +78,22 @@ The cause is common to every single-ended chain. The stack adds four subthreshol
 
 ### Benches of the present sensor
 
-The kick bench (`signoff sim signoff/akeleakscreen.toml kick`) selects one column, puts 80 nA into ICAL, sets VTH to the settled SOUT and strobes once for 80 ns. Its post reports SOUT before the strobe, the time from the strobe to the point where the latch outputs stand half a supply apart, and the change of SOUT at that point, at its largest during the strobe and 20 ns after the strobe falls. The 2 pF MIM holds it within 2 mV (schematic).
+The kick bench (`signoff sim signoff/akeleakscreen.toml kick`) selects one column, puts 80 nA into ICAL, sets VTH to the settled SOUT and strobes once for 80 ns. Its post reports SOUT before the strobe, the time from the strobe to the point where the latch outputs stand half a supply apart, and the change of SOUT at that point, at its largest during the strobe and 20 ns after the strobe falls. The 2 pF MIM holds it within 2 mV at every corner at 25 and 125 C (schematic, `--corner C --at temp=T`).
 
 | Corner | SOUT | Decision | At the decision | Largest | 20 ns after the fall |
 | --- | --- | --- | --- | --- | --- |
 | tt, 25 C | 0.644 V | 14.7 ns | -0.85 mV | -1.56 mV | +0.24 mV |
+| tt, 125 C | 0.458 V | 25.8 ns | -0.71 mV | -1.38 mV | -0.05 mV |
+| slow, 25 C | 0.787 V | 17.7 ns | -1.04 mV | -1.63 mV | -0.08 mV |
+| slow, 125 C | 0.570 V | 31.4 ns | -0.72 mV | -1.29 mV | -0.07 mV |
+| fast, 25 C | 0.523 V | 13.0 ns | -0.70 mV | -1.30 mV | +1.22 mV |
 | fast, 125 C | 0.425 V | 18.1 ns | -0.76 mV | -1.62 mV | 0.00 mV |
+| sf, 25 C | 0.716 V | 15.6 ns | -0.97 mV | -1.70 mV | -0.10 mV |
+| sf, 125 C | 0.491 V | 29.4 ns | -0.71 mV | -1.31 mV | -0.07 mV |
+| fs, 25 C | 0.583 V | 14.6 ns | -0.85 mV | -1.62 mV | 0.00 mV |
+| fs, 125 C | 0.441 V | 22.6 ns | -0.70 mV | -1.41 mV | +0.03 mV |
+
+At fast, 25 C SOUT keeps rising after the strobe and stands 2.0 mV above its level before the strobe 100 ns after the fall. The cause has not been looked into.
 
 The noise estimate (`benches/strongarm_noise.sp`, not part of CI) takes the latch input from the sensor at 16 nA through a zero-volt marker source and VTH from the tester's 10 kohm and 1 pF. It gives 0.40 to 0.54 mV rms (schematic, `signoff sim` with a configuration that holds only this bench), over the 0.5 mV budget at ss.
 
