@@ -74,7 +74,7 @@ The least change over one octave from 2 to 64 nA, the measure of the slope row, 
 
 A transimpedance first stage was tried as well, an inverter with a diode-connected PMOS from its input to its output carrying four copies of the column current. Its input sits at the trip point, but the feedback device drops 0.35 to 0.45 V at these currents, so its output stood at 0.1 to 0.3 V at tt, 25 C and near VSS at ss, and the second stage saw almost none of the signal (1.5 to 25 mV per doubling over the corners).
 
-The cause is common to every single-ended chain. The stack adds four subthreshold gate-source voltages, and at 2 nA it stands at 0.53 V at tt, 25 C, 0.29 V at tt, 125 C, 0.70 V at ss, 25 C and 0.13 V at ff, 125 C. That spread is about 11 times the slope per doubling at tt, 25 C, and a voltage gain after the stack multiplies the spread as much as the slope. An inverter cannot follow that level, because its trip point is set by the supply. The spread has to be removed before any voltage gain, for example by referring the stages to a replica of the front end that runs from a known current, and such a reference is not part of the specification's description of the sensor. The macro therefore keeps the one-stage sensor, and the second stage stays on the pending list.
+The cause is common to every single-ended chain. The stack adds four subthreshold gate-source voltages, and at 2 nA it stands at 0.53 V at tt, 25 C, 0.29 V at tt, 125 C, 0.70 V at ss, 25 C and 0.13 V at ff, 125 C. That spread is about 11 times the slope per doubling at tt, 25 C, and a voltage gain after the stack multiplies the spread as much as the slope. An inverter cannot follow that level, because its trip point is set by the supply. The spread has to be removed before any voltage gain, for example by referring the stages to a replica of the front end that runs from a known current, and such a reference is not part of the specification's description of the sensor. A replica only moves the trip point, however. Both devices of an inverter must still conduct at the stack voltage, and at ss, 1.08 V the stack's 0.93 V at 64 nA leaves the PMOS 0.15 V of gate drive. A first replica trial (a second stack fed from a 0.15/20 um PMOS, and stages whose footers follow the replica's output, scratch deck at tt, 25 C only) ran its stages at 0.3 to 0.6 uA with SOUT moving 14 mV from 2 to 64 nA, and it was not pursued. A front end whose level stays near mid-supply at every corner is therefore needed as well. The macro keeps the one-stage sensor, and the second stage stays on the pending list.
 
 ### Benches of the present sensor
 
