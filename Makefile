@@ -19,11 +19,13 @@ all: netlist
 
 netlist: $(NETLISTS) build/column/read_column.spice
 
-# the read column with its leaf cells, for the configuration that will judge it drawn
+# the read column with its leaf cells, for LVS against the drawing. the wire estimates stay in
+# spice/read_column.spice for the schematic benches, which instantiate read_column directly
 COLUMN_CELLS := bitcell precharge read_sense column_switch
 build/column/read_column.spice: spice/read_column.spice $(addprefix build/spice/,$(addsuffix .spice,$(COLUMN_CELLS)))
 	@mkdir -p $(@D)
-	cat $^ > $@
+	sed '/^\* wire estimates/,/^\.ends/{/^\.ends/!d}' $< > $@
+	cat $(filter-out $<,$^) >> $@
 
 # several xschem runs that start in one second can exit with no netlist unless undo lives in memory
 build/spice/%.spice: cells/%.sch
@@ -60,8 +62,18 @@ corners: check-args netlist
 screen: check-args netlist
 	signoff sim $(CONFIG) screen --corner tt --at temp=$(TEMP) --at idef=$(IDEF) --samples 0
 
-layout extract:
-	@echo "make $@: the read column is not drawn yet" >&2; exit 1
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/layout/read_column.gds: tools/draw_read_column.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@
+
+# the kit's deck on one thread
+layout: build/layout/read_column.gds
+	rm -rf build/layout/drc
+	$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$< --topcell=read_column --run_dir=build/layout/drc --mp=1 --no_density
+
+extract: build/layout/read_column.gds build/column/read_column.spice
+	signoff extract signoff/read_column.toml read_column
 
 model-check:
 	@echo "make model-check: the SystemVerilog model is not built yet" >&2; exit 1
