@@ -11,7 +11,7 @@ CORNERS := tt slow fast sf fs
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
+STIMULUS := $(addprefix benches/stimulus/,read.inc read_extracted.inc checkerboard.inc power.inc typical.inc screen.inc)
 
 .PHONY: all netlist stimulus schematics test typ corners screen layout extract model-check check-args clean
 
