@@ -2,7 +2,7 @@
 
 Akeleakscreen is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -40 to 125 C) with a column-leakage screen. The macro reads and writes in one 200 MHz cycle. In test mode the production tester steers one column at a time onto a shared current-to-voltage sensor, and a StrongARM latch compares the sensor output with a threshold that the tester has found on a reference column, so leaky columns are caught at wafer sort at 25 and 125 C.
 
-Every block is a transistor-level schematic simulated in ngspice 45. The read column has not been drawn yet, so every figure below comes from the schematic.
+Every block is a transistor-level schematic simulated in ngspice 45. One read column is also drawn by a script, checked and extracted, and the read access row is judged on that extracted column.
 
 ```
             A[3:0] CE WE   D[15:0]                      TM TSEL[3:0]
@@ -30,7 +30,7 @@ Every block is a transistor-level schematic simulated in ngspice 45. The read co
 
 ## Results
 
-All figures are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this design. CI repeats every run on each landing.
+All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from the `signoff run` that `.ci/run` made on a clean clone of this design. CI repeats every run on each landing.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
@@ -44,7 +44,11 @@ All figures are from the schematic, simulated by the benches at the corners that
 | Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 49 samples at 25 C; 0 in 21 and 1 to 10 wrong flags in 28 of 49 samples at 125 C; 2 runs stop on timestep too small | open: column leakage spread |
 | Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags | met |
-| Model against transistors, sequencer, flow, drawn column | | not built yet | open |
+| Drawn read column, DRC and LVS | 0 violations, a match | 0 violations, 141 devices and 40 ports match | met |
+| Read access, extracted column | 3.0 ns at most (stretch 2.0 ns) | 0.475 to 1.270 ns (worst slow, -40 C) | met |
+| Model against transistors, sequencer, flow | | not built yet | open |
+
+The two rows of the drawn column come from `signoff run signoff/read_column.toml --only drc,lvs,pex` and from `signoff sim signoff/read_column.toml read` at each corner, on the extracted column with the decoder, control and latches as schematics. They were made before a CI run of the drawn column, and the design notes (Drawn read column) give them by corner.
 
 The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget). The StrongARM's input-referred noise is 0.36 to 0.48 mV rms at tt, 25 C, ss at 25 and 125 C and sf, 125 C, an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis.
 
@@ -58,11 +62,11 @@ The tests (the Python measurements, on synthetic waveforms with known answers):
 
     make test
 
-Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout extract` and `make model-check` stop with an error until the drawn column and the model exist. A wrong corner name, temperature or current stops with an error before any simulation.
+Other targets are `make corners CORNER=slow TEMP=-40`, `make screen TEMP=125 IDEF=16n` (prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout` draws the read column into `build/layout/read_column.gds` and runs the kit's DRC deck on it, `make extract` writes the extracted column to `build/extracted/read_column.spice`, and `make model-check` stops with an error until the model exists. A wrong corner name, temperature or current stops with an error before any simulation.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help` explains it). `.ci/run` builds the netlists from the schematics, runs the tests and runs `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which lists every unmet row and every part not yet built, and CI prints it.
+The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help` explains it). `.ci/run` builds the netlists from the schematics, draws the read column, runs the tests and runs `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which lists every unmet row and every part not yet built, and CI prints it.
 
 The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` installs the pinned Python packages of `requirements.txt` (numpy and pytest) from PyPI, and `.ci/run` calls it before the sign-off run.
 
@@ -85,6 +89,6 @@ FLAG is 1 after a strobe when the column leaks more than the reference column pl
 | `spice/` | the read column and the macro, hand-written SPICE with estimated wire loads |
 | `benches/` | ngspice decks, the tester's screen procedure and the generated tester stimulus |
 | `akeleakscreen/` | Python measurements run after the decks |
-| `tools/` | scripts that type out the regular schematics and the stimulus |
+| `tools/` | scripts that type out the regular schematics and the stimulus, and that draw and picture the read column |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | design review table and design notes |

@@ -26,6 +26,48 @@ The single PMOS still failed in the screen. At tt, 25 C the unselected bitlines 
 
 One column with its write driver, driven by 300 ohm sources, gives at ss, 1.08 V, -40 C: RBL 0.3 V down 0.14 ns after RWL crosses half the supply, RD up after 0.37 ns, RBL back to 95 % 0.41 ns after precharge starts, WBL below 0.1 V 0.24 ns after WEN, and the cell flipped 0.22 ns after WWL.
 
+## Drawn read column
+
+One read column is drawn by `tools/draw_read_column.py`, a KLayout script that places the kit's sg13_lv PCells one at a time and wires them with rectangles. It writes `build/layout/read_column.gds`, 10.8 by 60.1 um (649.5 um2). The device sizes are named at the top of the script and match the leaf schematics. `doc/read_column.png` is a picture of it, written by `tools/plot_read_column.py`.
+
+Sixteen bitcells of 10.8 by 3.0 um are stacked in eight pairs. The upper cell of each pair is the lower one mirrored about their shared VSS rail on Metal1, and that rail carries the pair's substrate tie, so no N+ area of the array is more than about 8.9 um from a tie by the drawing's coordinates. Both PMOS of every cell sit in one NWell strip that runs the height of the array and is tied to VDD between the pairs. A cell has its eight devices in one row, its write access and left half-cell at the left, its right half-cell in the middle and the read stack at the right edge. The storage nodes reach the cross-coupled gates through poly bars above and below the row. WBL, WBLB, RBL, VDD and VSS run on Metal2 over the cells, and each cell's WWL and RWL run on Metal3 across the column. The precharge devices form a row above the array, with the inverter's NMOS beyond their well. Below the array the read sense sits on the left and the column switch on the right, their PMOS in one well and their NMOS in a row under it. RBL leaves its Metal2 track as a strap down to the switch's pass device and crosses to the read sense's gates on Metal3. SBUS runs on Metal2 beside that strap, 0.22 um from it over 1.4 um.
+
+Every cell is an instance of one bitcell, and the sixteen read stacks are drawn alike. The mirror of a pair runs along the gate width. Every read stack therefore keeps its channel direction and its neighbours along the channel, and each sees its pair's tie at the same distance. Only the outer neighbours of words 0 and 15 differ (the read sense and the precharge, more than 2.4 um from the cell's row, in place of another pair). Every device of the column switch is placed unrotated.
+
+| Port | Layer | Label |
+| --- | --- | --- |
+| RWL0 to RWL15, WWL0 to WWL15 | Metal3 | left edge of each wordline |
+| WBL, WBLB, VDD, VSS | Metal2 | their tracks, below the array |
+| SBUS | Metal2 | the strap beside RBL |
+| PCH, SEL | Metal1 | the gate contacts of the precharge and switch inverters |
+| RD | Metal1 | between the read sense PMOS and NMOS |
+
+The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice` without its three wire estimates (CRBL, CWBL, CWBLB), which `make netlist` strips. The estimates stay in `spice/read_column.spice`, because the screen and sensor benches instantiate read_column directly and reach its inner nodes (xdut.xcol0.rbl, xcol.xb0.q), so a wrapper level or the macro level would rename or drop them there. The macro's read bench gives 0.62397 and 0.64656 ns at tt, -40 and 125 C, with and without this change (`signoff sim signoff/akeleakscreen.toml read --corner tt`, schematic).
+
+| Check | Result | Run |
+| --- | --- | --- |
+| DRC, the kit's KLayout decks | 0 violations | `signoff run signoff/read_column.toml --only drc,lvs,pex`, 6.4 s wall for the three; `make layout` (the kit's `run_drc.py` on one thread), 13 s |
+| LVS | 141 devices and 40 ports match | same run |
+| Extraction, capacitance only | 111.7 fF of wiring; RBL 9.1 fF, WBL 6.9 fF and WBLB 8.8 fF | same run (`signoff extract` takes about 1 s) |
+| Planted fault, RBL strap at 0.40 um | caught by M2.e at (9.6, -3.3) | `signoff run signoff/read_column.toml --only faults`, 39 s wall |
+
+The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on the extracted column (`benches/read_extracted.sp`) runs the macro's read path with the decoder, control and latches as schematics, and its stimulus (`benches/stimulus/read_extracted.inc`) names the array nodes as the flat netlist does (xdut.xcol0.xb15_q). signoff renames xdut.x1.n to xdut.x1_n only under the deck's own instance of an extracted cell, and here the column sits one level down in the macro.
+
+| Corner | Temperature | Schematic | Extracted |
+| --- | --- | --- | --- |
+| tt | -40 C | 0.624 ns | 0.726 ns |
+| tt | 125 C | 0.647 ns | 0.746 ns |
+| slow | -40 C | 1.104 ns | 1.270 ns |
+| slow | 125 C | 1.059 ns | 1.231 ns |
+| fast | -40 C | 0.425 ns | 0.475 ns |
+| fast | 125 C | 0.452 ns | 0.507 ns |
+| sf | -40 C | 0.856 ns | 0.965 ns |
+| sf | 125 C | 0.817 ns | 0.921 ns |
+| fs | -40 C | 0.504 ns | 0.577 ns |
+| fs | 125 C | 0.551 ns | 0.634 ns |
+
+The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` (schematic) and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`), and the row's ten runs should cost about 10 core-minutes in CI.
+
 ## Simulation cost
 
 An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device and Newton iteration, with two iterations per timepoint, and 16 s to parse, expand and solve its operating point. Ten cycles of alternating writes and reads of that array took 530 timepoints and 52 s, so a switching cycle costs about 53 timepoints but four times the CPU of an idle one.
