@@ -75,6 +75,9 @@ layout: build/layout/read_column.gds
 extract: build/layout/read_column.gds build/column/read_column.spice
 	signoff extract signoff/read_column.toml read_column
 
+doc/read_column.png: build/layout/read_column.gds tools/plot_read_column.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_read_column.py -rd gds=$< -rd png=$@
+
 model-check:
 	@echo "make model-check: the SystemVerilog model is not built yet" >&2; exit 1
 

@@ -28,7 +28,7 @@ One column with its write driver, driven by 300 ohm sources, gives at ss, 1.08 V
 
 ## Drawn read column
 
-One read column is drawn by `tools/draw_read_column.py`, a KLayout script that places the kit's sg13_lv PCells one at a time and wires them with rectangles. It writes `build/layout/read_column.gds`, 10.8 by 60.1 um (649.5 um2). The device sizes are named at the top of the script and match the leaf schematics. `doc/read_column.png` is a picture of it, written by `tools/plot_read_column.py`.
+One read column is drawn by `tools/draw_read_column.py`, a KLayout script that places the kit's sg13_lv PCells one at a time and wires them with rectangles. It writes `build/layout/read_column.gds`, 10.8 by 60.1 um (649.5 um2). The device sizes are named at the top of the script and match the leaf schematics. `doc/read_column.png` is a picture of it, written by `tools/plot_read_column.py` (`make doc/read_column.png`).
 
 Sixteen bitcells of 10.8 by 3.0 um are stacked in eight pairs. The upper cell of each pair is the lower one mirrored about their shared VSS rail on Metal1, and that rail carries the pair's substrate tie, so no N+ area of the array is more than about 8.9 um from a tie by the drawing's coordinates. Both PMOS of every cell sit in one NWell strip that runs the height of the array and is tied to VDD between the pairs. A cell has its eight devices in one row, its write access and left half-cell at the left, its right half-cell in the middle and the read stack at the right edge. The storage nodes reach the cross-coupled gates through poly bars above and below the row. WBL, WBLB, RBL, VDD and VSS run on Metal2 over the cells, and each cell's WWL and RWL run on Metal3 across the column. The precharge devices form a row above the array, with the inverter's NMOS beyond their well. Below the array the read sense sits on the left and the column switch on the right, their PMOS in one well and their NMOS in a row under it. RBL leaves its Metal2 track as a strap down to the switch's pass device and crosses to the read sense's gates on Metal3. SBUS runs on Metal2 beside that strap, 0.22 um from it over 1.4 um.
 
@@ -50,6 +50,7 @@ The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice
 | LVS | 141 devices and 40 ports match | same run |
 | Extraction, capacitance only | 111.7 fF of wiring; RBL 9.1 fF, WBL 6.9 fF and WBLB 8.8 fF | same run (`signoff extract` takes about 1 s) |
 | Planted fault, RBL strap at 0.40 um | caught by M2.e at (9.6, -3.3) | `signoff run signoff/read_column.toml --only faults`, 39 s wall |
+| read_access row, every corner at -40 and 125 C | met, 0.475 to 1.270 ns (stretch 2.0 ns met too) | `signoff run signoff/read_column.toml --only spec -j 2`, 279 s wall and 552 s of CPU for the ten runs |
 
 The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on the extracted column (`benches/read_extracted.sp`) runs the macro's read path with the decoder, control and latches as schematics, and its stimulus (`benches/stimulus/read_extracted.inc`) names the array nodes as the flat netlist does (xdut.xcol0.xb15_q). signoff renames xdut.x1.n to xdut.x1_n only under the deck's own instance of an extracted cell, and here the column sits one level down in the macro.
 
@@ -66,7 +67,7 @@ The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on
 | fs | -40 C | 0.504 ns | 0.577 ns |
 | fs | 125 C | 0.551 ns | 0.634 ns |
 
-The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` (schematic) and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`), and the row's ten runs should cost about 10 core-minutes in CI.
+The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` (schematic) and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`).
 
 ## Simulation cost
 
