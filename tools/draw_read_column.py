@@ -20,6 +20,9 @@ SWITCH_HOLD = (0.15, 0.13)
 
 WORDS = 16
 CELL_HEIGHT = 3.0
+
+# sbus runs 0.22 um beside the rbl strap below the array, which is legal only while the strap
+# stays at 0.39 um or narrower (M2.e)
 RBL_STRAP_WIDTH = 0.30
 
 # tracks on Metal2, as x of their centres
@@ -120,7 +123,7 @@ def stub(cell, x, y1, y2):
     rect(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
 
 
-# bitcell, drawn with its row of devices at y 0 to 0.3; the VSS rail at y 1.4 is its mirror line
+# bitcell with its row of devices at y 0 to 0.3 and its mirror line on the vss rail at y 1.4
 mwl = Device(bitcell, "nmos", WRITE_ACCESS, 0.0, 0)
 mnl = Device(bitcell, "nmos", PULL_DOWN, 1.2, 0)
 mpl = Device(bitcell, "pmos", PULL_UP, 2.8, 0)

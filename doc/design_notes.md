@@ -49,7 +49,7 @@ The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice
 | DRC, the kit's KLayout decks | 0 violations | `signoff run signoff/read_column.toml --only drc,lvs,pex`, 6.4 s wall for the three; `make layout` (the kit's `run_drc.py` on one thread), 13 s |
 | LVS | 141 devices and 40 ports match | same run |
 | Extraction, capacitance only | 111.7 fF of wiring; RBL 9.1 fF, WBL 6.9 fF and WBLB 8.8 fF | same run (`signoff extract` takes about 1 s) |
-| Planted fault, RBL strap at 0.40 um | caught by M2.e at (9.6, -3.3) | `signoff run signoff/read_column.toml --only faults`, 39 s wall |
+| Planted fault, RBL strap at 0.40 um | caught by M2.e at (9.6, -3.3) | `signoff run signoff/read_column.toml --only faults`, 39 s wall, and 10 s in a later run with the patch regenerated |
 | read_access row, every corner at -40 and 125 C | met, 0.475 to 1.270 ns (stretch 2.0 ns met too) | `signoff run signoff/read_column.toml --only spec -j 2`, 279 s wall and 552 s of CPU for the ten runs |
 
 The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on the extracted column (`benches/read_extracted.sp`) runs the macro's read path with the decoder, control and latches as schematics, and its stimulus (`benches/stimulus/read_extracted.inc`) names the array nodes as the flat netlist does (xdut.xcol0.xb15_q). signoff renames xdut.x1.n to xdut.x1_n only under the deck's own instance of an extracted cell, and here the column sits one level down in the macro.
