@@ -14,7 +14,7 @@ CORNERS := tt slow fast sf fs
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
+STIMULUS := $(addprefix benches/stimulus/,read.inc read_extracted.inc checkerboard.inc power.inc typical.inc screen.inc)
 
 .PHONY: all netlist stimulus schematics test typ corners screen spread-study rules layout extract model-check check-args clean
 
@@ -22,11 +22,13 @@ all: netlist
 
 netlist: $(NETLISTS) build/column/read_column.spice
 
-# the read column with its leaf cells, for the configuration that will judge it drawn
+# the read column with its leaf cells, for LVS against the drawing. the wire estimates stay in
+# spice/read_column.spice for the schematic benches, which instantiate read_column directly
 COLUMN_CELLS := bitcell precharge read_sense column_switch
 build/column/read_column.spice: spice/read_column.spice $(addprefix build/spice/,$(addsuffix .spice,$(COLUMN_CELLS)))
 	@mkdir -p $(@D)
-	cat $^ > $@
+	sed '/^\* wire estimates/,/^\.ends/{/^\.ends/!d}' $< > $@
+	cat $(filter-out $<,$^) >> $@
 
 # several xschem runs that start in one second can exit with no netlist unless undo lives in memory
 build/spice/%.spice: cells/%.sch
@@ -82,12 +84,24 @@ spread-study: netlist
 # own measurement of LU.b and the wide-metal spacing rules on the drawn column
 RULES_GDS ?= build/layout/read_column.gds
 RULES_TOP ?= read_column
-rules:
-	@test -f $(RULES_GDS) || { echo "make rules: $(RULES_GDS) does not exist, the read column has to be drawn first" >&2; exit 1; }
-	$(PYTHON_EXE) -m akeleakscreen.layout_rules $(RULES_GDS) $(RULES_TOP)
+rules: $(RULES_GDS)
+	$(PYTHON) -m akeleakscreen.layout_rules $(RULES_GDS) $(RULES_TOP)
 
-layout extract:
-	@echo "make $@: the read column is not drawn yet" >&2; exit 1
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/layout/read_column.gds: tools/draw_read_column.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd out=$@
+
+# the kit's deck on one thread
+layout: build/layout/read_column.gds
+	rm -rf build/layout/drc
+	$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$< --topcell=read_column --run_dir=build/layout/drc --mp=1 --no_density
+
+extract: build/layout/read_column.gds build/column/read_column.spice
+	signoff extract signoff/read_column.toml read_column
+
+doc/read_column.png: build/layout/read_column.gds tools/plot_read_column.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_read_column.py -rd gds=$< -rd png=$@
 
 model-check:
 	@echo "make model-check: the SystemVerilog model is not built yet" >&2; exit 1
