@@ -45,9 +45,6 @@ def sensor(folder):
     return {"slope_mv": slope * 1e3, "settle_us": settle * 1e6}
 
 
-<<<<<<< HEAD
-def read_access(folder, plan_path):
-=======
 def kick(folder):
     wave = read(folder / "kick_wave.txt")
     time, strobe, sout = wave.scale, wave["stb"], wave["sout"]
@@ -81,8 +78,7 @@ def kick(folder):
     }
 
 
-def read_access(folder):
->>>>>>> sensor
+def read_access(folder, plan_path):
     wave = read(folder / "read_wave.txt")
     time, clock = wave.scale, wave["clk"]
     bits = [wave[f"q{bit}"] for bit in range(16)]
@@ -141,12 +137,8 @@ def readback(folder, plan_path):
 BENCHES = {
     "hold": hold,
     "sensor": sensor,
-<<<<<<< HEAD
-    "read": lambda folder: read_access(folder, Path("benches/stimulus/read.windows")),
-=======
     "kick": kick,
-    "read": read_access,
->>>>>>> sensor
+    "read": lambda folder: read_access(folder, Path("benches/stimulus/read.windows")),
     "checkerboard": lambda folder: readback(folder, Path("benches/stimulus/checkerboard.plan")),
     "typical": lambda folder: readback(folder, Path("benches/stimulus/typical.plan")),
 }

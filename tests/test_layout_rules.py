@@ -1,3 +1,6 @@
+import os
+import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -218,3 +221,28 @@ def test_unreadable_layer_file_fails(tmp_path):
     result = run(path, "top", "--layers", bad)
     assert result.returncode == 2
     assert "layer file" in result.stderr
+
+
+# the drawn column, and the planted strap fault applied to a copy of its script
+
+
+def draw_column(folder, patch=None):
+    root = pathlib.Path(__file__).resolve().parents[1]
+    script = folder / "tools" / "draw_read_column.py"
+    script.parent.mkdir(parents=True)
+    shutil.copy(root / "tools" / "draw_read_column.py", script)
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(root / patch)], cwd=folder, check=True)
+    tech = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    gds = folder / "read_column.gds"
+    subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"out={gds}"], cwd=folder, check=True,
+                   env={**os.environ, "KLAYOUT_PATH": str(tech)}, capture_output=True)
+    return gds
+
+
+def test_drawn_column_is_clean(tmp_path):
+    assert rules_of(draw_column(tmp_path), "read_column") == []
+
+
+def test_planted_strap_spacing_is_caught(tmp_path):
+    assert rules_of(draw_column(tmp_path, "tests/faults/rbl_spacing.patch"), "read_column") == ["Mn.e"]
