@@ -57,7 +57,7 @@ save @bdef8[i] @bdef9[i] @bdef10[i] @bdef11[i] @bdef12[i] @bdef13[i] @bdef14[i] 
 tran 0.5u $&screen_end 0 20u
 
 let half = supply/2
-let step = supply/4096
+let step = supply/(2^(search_strobes+1))
 let flags = vector(16)*0
 let unresolved = 0
 let decided = 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17), and so was the screen tester once its search had moved into the netlist (rows 21 to 25). Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17), and so was the screen tester once its search had moved into the netlist (rows 21 to 25). The review of the first circuit also named five smaller cases (rows 26 to 30). The change proposed by the column leakage study, a bitline held at 0.25 V while measured, was reviewed before it was built by a reviewer who had no part in it, from the specification, the plan and the study (rows 31 to 40), and it was not built. Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -66,27 +66,27 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The StrongARM kicks its high-impedance input. At tt, 25 C, with one column and 80 nA on ICAL, SOUT falls from 0.644 V to about 0.46 V during a strobe, FLAG sets only at VTH 120 mV below the static SOUT, and the screen's threshold there is 0.535 V.
      - serious
      - A 2 pF MIM capacitor (36 by 36 um) holds SOUT. A strobe takes about 3.6 fC from each latch input, which moved the bare node by 123 mV at tt, 25 C and now moves it by 1.8 mV. Settling from a bitline at VDD grew to 62 us at worst, inside the 100 us dwell. The specification's push-pull output stage is not built (row 13).
-     - ``sensor_settle`` at every corner. The kick was measured on the sensor and latch alone, outside CI (design notes, "Sensor"); no bench in CI prints it yet.
+     - ``sensor_settle`` at every corner. The kick bench (``benches/kick.sp``, one column, 80 nA on ICAL, one strobe) prints the move of SOUT: 0.85 mV at the decision and 1.56 mV at most at tt, 25 C, 0.76 and 1.62 mV at fast, 125 C, and within 2 mV at all ten corner and temperature pairs (``signoff sim``, schematic). The latch noise with the sensor as its source is 0.40 to 0.54 mV rms, over the 0.5 mV budget at ss (``latch_noise`` in the pending list).
    * - 12
      - Decisions are not reproducible. At fast, 125 C the runs with the defect on column 0 and on column 9 are one circuit during the search on column 1, yet threshold B came out 0.38269 and 0.37238 V.
      - serious
      - The cause was numerical. The tester procedure stopped and resumed the transient at every strobe, and a resumed transient in ngspice 45 drops every breakpoint within 1 ns of the current time, so tester edges and strobe corners were stepped over and a single step across the strobe's fall could flip the SR latch or stop the run on 'timestep too small'. The tester's two searches are now registers in the netlist that integrate a step pulse after each strobe, and the screen runs as one transient that keeps every breakpoint. At fast, 125 C four strobe timings gave the same thresholds to the last bit, within 1.3 mV of the same bench at reltol 1e-5 (5.6 mV at tt, 25 C), and a whole mismatch trial at fast (104 runs) finished with no stopped run. At slow, 25 C the two calibrations on identical columns, 13 mV apart under the stopping tester, are now equal. In CI two of 100 mismatch runs still stop at a rising edge of STB, which is open (design notes).
-     - ``screen`` rows. The short bench that searches one current twice after opposite decisions is not built yet.
+     - ``screen`` rows. The toggle bench (``benches/toggle.sp``, one column, sensor, mirror and latch, outside CI) searches one current twice after opposite decisions: the toggle points differ by 0.19 mV (0.022 nA) at tt, 25 C and 0.13 mV (0.044 nA) at fast, 125 C, so the previous decision is not the cause. The 25 C and 125 C runs at fast without mismatch give both thresholds equal to 3 nV with the defect on any of columns 2 to 15 (design notes, "Defect on every column").
    * - 13
      - The sensor has one gain stage, and its slope is proportional to absolute temperature. At ss, 1.08 V, -40 C it gives 37 mV per doubling up to 32 nA and 32.7 mV from 32 to 64 nA.
      - serious
-     - Not built yet: the specification's two push-pull inverter gain stages with the tuning transistor.
-     - ``sensor_gain_stages`` in the pending list.
+     - Not built. Three trials of gain stages behind the log front end failed (scratch decks with an ideal sink on SBUS, schematic). Two push-pull inverters with diode-connected inverter loads, in two sizings, lost the slope at most corners, down to 1.5 mV per doubling at ff, 125 C, because the front end's level at 2 nA moves from 0.13 to 0.70 V over the corners, more than an inverter's linear window. An inverter with a feedback PMOS diode gave 1.5 to 25 mV per doubling. Stages whose footers follow a replica stack ran starved and moved SOUT by 14 mV from 2 to 64 nA at tt. The stages need a reference that tracks the front end (design notes, "Sensor gain stages"). The crossing run of the present sensor gives 32.7 mV per doubling and 275 us at ss, 1.08 V, -40 C and 63.7 mV and 12.0 us at ff, 1.08 V, 125 C.
+     - ``sensor_gain_stages`` in the pending list. The planted fault on the tuning diode (20 um in place of 2 um) moves the slope at fast, 125 C from 64.7 to 36.0 mV, caught by ``sensor_slope``.
    * - 14
      - Two counts cannot fail. ``screen.flags_read`` is set to 16 in the tester procedure, and ``checkerboard.bits_read`` is 16 times the lines of the plan.
      - serious
-     - Not fixed yet: count the decided strobes and the sampled bits.
-     - Open.
+     - A bit of Q counts as read only where it is sampled inside the waveform and lies outside the middle half of the supply. A column strobe counts only where FLAG has resolved at the strobe's read corner and the timepoint read is that corner or lies within 25 ns before it. An unresolved search strobe makes the run read 0 flags and 16 errors. The read bench takes its windows from the stimulus generator's plan.
+     - ``tests/test_readback.py`` (unresolved bits and samples outside the run are errors and not read) and the screen run at tt, 25 C with the defect on column 0, which read 16 flags (``signoff sim``, schematic).
    * - 15
      - The column-to-column leakage spread is two and a half times its budget. At fast, 125 C one sigma of the difference of two healthy columns is 4.1 nA against 1.6 nA, and samples give 1 to 8 wrong flags.
      - serious
-     - Not fixed yet: a study of the levers (bitline bias, read-stack geometry and order, judging against the mean of both calibrations, precharge leakage), reviewed before it is built.
-     - ``screen_mismatch`` in the pending list.
+     - Studied, not built. Operating points of 16 columns in 20 mismatch samples at ff, 1.32 V, 125 C put one sigma of a column less one reference at 4.81 nA with the bitline at 1.08 V and 3.13 nA at 0.25 V. A 0.6/0.2 um precharge device and judging columns 2 to 15 against the mean of both thresholds bring a column's whole error to 1.99 nA at 0.25 V. The change that holds the bitline there was reviewed before building and failed on the cases of rows 31 to 40, so it is not built (design notes, "Column leakage spread").
+     - ``screen_mismatch`` in the pending list, with the CI run's figure.
    * - 16
      - CI is at its cut-off. The whole ``.ci/run`` took 106 to 115 minutes on 8 cores (about 700 core-minutes) against the 30-minute aim and the 120-minute cut-off.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The defect source is absent on some columns. It picked its column with ``==`` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for 3, 6, 7 and 15, so a 16 nA defect there never flowed.
      - serious
      - The sources compare with a tolerance (``abs(defect_column - n) < 0.5``). The procedure reads the defect current at its column's strobe, prints it as ``defect_na``, and counts 16 wrong flags when it is under 90 % of ``idef``.
-     - ``screen`` rows, and a screen run with the defect on each of the 16 columns at fs, 125 C (design notes).
+     - ``screen`` rows, and screen runs with the defect on each of the 16 columns at fs, 125 C and at fast, 125 C, 0 wrong flags and 16 nA at the defect's column in every run (design notes).
    * - 18
      - Fast, 1.32 V, 125 C, CLK at 1 MHz: RBL floats for the whole high phase, 15 leaky cells pull it through the sense trip point in 300 to 470 ns, and the latch passes a wrong bit to Q. Every read row runs at 200 MHz.
      - serious
@@ -137,3 +137,78 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - minor
      - Not built yet: the datasheet states the screen's temperature range, and the crossing run of the two-stage sensor records -40 C.
      - ``datasheet`` and ``sensor_gain_stages`` in the pending list.
+   * - 26
+     - No figure at slow, -40 C. The whole macro's operating point did not converge there, so read and checkerboard ended without a figure.
+     - serious
+     - With TM low nothing drives SBUS. The clocked benches start SBUS at VDD with an ``.ic`` line written by ``tools/stimulus.py``.
+     - ``read_access`` and ``checkerboard`` at slow, -40 C (1.104 ns and 0 of 784 bits wrong in the CI run of 7ba8d24).
+   * - 27
+     - Word 9 at sf. The checkerboard's first read of word 9 returned 0x0000. With WWL9, RWL9 and the cells saved, the write of word 9 took and its cells held until the write of word 12, where one trapezoidal step of 0.25 ns flipped them with WWL9 under 20 mV.
+     - serious
+     - The flip is numerical: a 20 ps step, reltol 1e-4, trtol 1 and Gear each keep the cells. The checkerboard bench runs with Gear, the cheapest of the four (1,133 timepoints against 863 on the first 75 ns). The cell's write margin is 270 mV at sf, 1.08 V, -40 C and 413 mV at tt.
+     - ``checkerboard`` at sf, 0 of 784 bits wrong (``signoff sim``, schematic); ``benches/write_margin.sp``.
+   * - 28
+     - Off leakage into SBUS is 0.968 nA at fast, 125 C against the 0.5 nA budget of the switches.
+     - minor
+     - Measured and carried in the screen's error budget. The mirror carries 0.210 nA and the 16 switches 0.758 nA (about 47 pA each). The switches' share is common to every column within one switch's leakage, and the mirror's reads every judged column 0.21 nA high.
+     - ``off_leak_na`` of the sensor bench; design notes ("Sensor").
+   * - 29
+     - ``make screen`` ignored CORNER and always ran at tt, and could not move the defect.
+     - minor
+     - ``make screen`` runs at CORNER and takes COLUMN (default 9), and stops with an error for a column outside 0 to 15.
+     - ``make check-args`` with COLUMN=16 and COLUMN=3x stops; the sweep at fast, 125 C over all 16 columns.
+   * - 30
+     - The read bench typed its read windows by hand.
+     - minor
+     - ``tools/stimulus.py`` writes ``benches/stimulus/read.windows`` from the same tester that writes the stimulus, and the read post reads it.
+     - ``tests/test_measure.py`` (read windows garbled or missing fail); CI checks that the generated files are unchanged.
+   * - 31
+     - The proposed bitline bias breaks the settling row. With the mirror moved to the sensor side of the cascode, the 2 nA of ``sensor_settle`` no longer discharges a bitline left at VDD, and a column leaking 0.10 to 0.21 nA at fs, 25 C brings the front end within 1 mV of its level only 104 to 130 us after the select.
+     - serious
+     - Not built. A newly selected bitline needs a pull-down that does not depend on its own leakage, for example a bias-line driver that sinks, with the column held on the bias line before its switch closes.
+     - The settling copy of the sensor bench, rebuilt with the cascode, at fs and ff, 25 C and ss, 125 C.
+   * - 32
+     - Judging columns 2 to 15 against the mean of both thresholds makes a two-defect case a coin toss. With 16 nA on columns 1 and 9 at ff, 125 C the mean sits 16 nA above the references, and column 9 is flagged in 46 % of draws against 99.9 % against threshold A alone.
+     - serious
+     - Not built. Use the mean only while the two thresholds agree within about half of the SOUT step of 8 nA, and otherwise judge every column against the lower threshold and flag the column that gave the higher one. The datasheet must state that defects on both references are not caught.
+     - A screen bench with a second defect source, pairs {1, 9} and {0, 9}, at fast, 125 C and tt, 25 C.
+   * - 33
+     - The error budget of the change stays short of 4 sigma. Carrying the toggle move (1.37 nA for 5 mV at 21 nA and 55 mV per doubling, 1.90 nA at 40 mV), the mirror's 0.21 nA and the cascode's 0.8 nA leaves 6.0 to 6.4 nA of margin, 2.8 to 3.2 sigma, and a 36 to 61 % chance of a wrong flag in the 50 samples (a numpy draw of the study's figures, not a circuit run).
+     - serious
+     - Not built. Every systematic term is carried in the budget, and the toggle move must come down to about 1 mV at SOUT before the change is built.
+     - The toggle bench on the final sensor, then ``screen_mismatch``.
+   * - 34
+     - The bias line as proposed can only source. At sf, 1.08 V, 125 C a column at 0.25 V sources 0.38 nA, because its precharge PMOS leaks more than its cells, so 15 columns push the line to about 0.5 V.
+     - moderate
+     - Not built. The bias driver must sink and source, with its stability and start-up shown (loads of -6 to +205 nA on 0.4 to 0.5 pF, start-up with 15 bitlines at VDD).
+     - A stability bench and a start-up transient at TM rise, tt, 25 C and sf, 125 C.
+   * - 35
+     - The bias line, the cascode's drain and its gate would float while TM is low, the condition that stopped the whole macro's operating point at ss, 1.08 V, -40 C on SBUS.
+     - moderate
+     - Not built. Give those nodes a power-down state, or extend the ``.ic`` lines of ``tools/stimulus.py``.
+     - ``read_access`` at slow, -40 C.
+   * - 36
+     - A leak that falls with the bitline's voltage loses signal at 0.25 V. A stack-like leak of 16 nA at today's bitline gives about 7.9 nA at 0.25 V, and a resistive one about 3.7 nA, both inside the 8 nA margin.
+     - moderate
+     - Not built. The datasheet must state the bitline bias at which the 16 nA defect is defined, and the screen's coverage of stack-like and resistive leaks.
+     - A screen run with a resistive defect of 0.25 V / 16 nA at fast, 125 C.
+   * - 37
+     - SBUS is not held at 0.25 V by an open replica. At ff, 125 C it runs from 0.362 V at 2 nA to 0.220 V at 64 nA, and a healthy column sits at 0.29 V (about 2.1 nA of spread, not 1.99 nA).
+     - minor
+     - Not built. Name the replica's current, hold its drain at the cascode drain's level and quote the spread at the level reached.
+     - The spread study at the measured SBUS level.
+   * - 38
+     - The off-leakage copy of the sensor bench ties idle bitlines to VSS. With NMOS switches that reads about 14 nA where the proposed circuit leaks picoamps.
+     - minor
+     - Not built. Tie the idle bitlines to the bias line in that copy.
+     - Sensor bench at fast, 125 C.
+   * - 39
+     - The read sense draws current at the new bitline levels in test mode: 0.11 uA at 0.25 V at ff, 125 C, 3.4 uA at 0.5 V, up to 54 uA for 16 columns.
+     - minor
+     - Not built. Gate the read sense with TM, or state the test-mode current in the datasheet.
+     - A test-mode supply current figure.
+   * - 40
+     - Leaving test mode would start precharge from 0.25 to 0.5 V, which takes up to 0.65 ns at ss, 125 C with the 0.6/0.2 um device, and the datasheet gives no setup from TM low to the first clock.
+     - minor
+     - Not built. State a setup of at least 1 ns from TM low to the first access.
+     - A read right after TM falls at slow, 125 C.

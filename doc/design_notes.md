@@ -93,6 +93,8 @@ The set below is proposed for review before it is built. None of it has been sim
 
 With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the cascode's gate-source voltage, which grows with the current and so lowers the bitline of a leakier column (about 39 mV for a 16 nA defect on a 12.7 nA column, which at the cells' 21 nA/V near 0.25 V takes about 0.8 nA from the defect and 0.5 nA from the reference plus 8 nA), and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
 
+The change was reviewed before it was built and failed on ten cases, which are rows 31 to 40 of the review table. Three are serious. A bitline left at VDD no longer settles within the dwell once the mirror sinks on the sensor side, the mean of both thresholds turns a defect on a reference column plus one elsewhere into a coin toss, and with the systematic terms carried (toggle move, mirror off leakage, cascode loss) the margin is 2.8 to 3.2 sigma, not 4. The change is therefore not built, and `screen_mismatch` stays in the pending list. A next design needs a bias driver that sinks and sources, a selection that holds the new bitline on that driver before its switch closes, a fallback from the mean to the lower threshold when the two disagree, and a toggle move within a run of about 1 mV at SOUT. The toggle bench puts the share of the previous decision at 0.19 mV at most, and the 5 mV move within one mismatch run (row 22 of the review table) has not been traced.
+
 ## Read sense trip point
 
 The first read sense had a wide NMOS under a narrow PMOS and tripped at 0.42 of VDD. That is the wrong way round for a high trip point. A 2 um PMOS over two 0.15 um NMOS in series now trips at 0.56 (ss, 1.08 V, -40 C) to 0.66 (ff, 1.32 V, 125 C) of VDD. The architecture asks for 0.6 to 0.75, which the slow corner misses by 0.04. A wider PMOS (3 um) gains only 0.01 at ss and adds load on RBL. The read path still meets its budget at ss, because the column gives RD 0.37 ns after RWL (see below).
