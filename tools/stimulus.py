@@ -191,24 +191,27 @@ class ScreenSchedule:
     """The tester's screen: two calibrations, then one strobe a column."""
 
     DWELL = 100e-6
-    PITCH = 100e-6
-    STROBES = 12
+    # search strobes on one column only move VTH, so they need no dwell between them
+    PITCH = 20e-6
+    STROBES = 10
     ICAL_AMPS = 80e-9
 
-    # the latch decides within 30 ns with 1 mV at its input. FLAG is read and VTH moved 40 ns
-    # before the strobe falls, so VTH has settled before the latch resets
+    # the latch decides within 30 ns with 1 mV at its input, and FLAG is read 40 ns before the
+    # strobe falls, while the latch still holds
     STROBE_WIDTH = 80e-9
     SETTLE_CORNERS = 3
     READ_BEFORE_FALL = 40e-9
 
     TESTER_EDGE = 2e-9
 
-    # the tester's search registers step while the latch holds its decision. A step pulse
-    # has the area of the search step times STEP_TIME, and the register integrates it
-    STEP_DELAY = 1e-9
-    STEP_TIME = 10e-9
-    STEP_EDGE = 0.5e-9
+    # the tester's search registers step 1 us after the strobe falls, while the SR latch holds
+    # FLAG. A step pulse has the area of the search step times STEP_TIME, and the register
+    # integrates it. Edges of 0.5 us cost fewer timepoints than nanosecond edges
+    STEP_DELAY = 1e-6
+    STEP_TIME = 5e-6
+    STEP_EDGE = 0.5e-6
     SELECT_DELAY = 14e-9
+    SELECT_EDGE = 0.5e-9
 
     def __init__(self, start):
         self.start = start
@@ -258,7 +261,7 @@ class ScreenSchedule:
         for name, first in (("b", 0), ("a", self.STROBES)):
             points = ["0 0"]
             for bit in range(self.STROBES):
-                start = self.read_time(first + bit) + self.STEP_DELAY
+                start = self.strobes[first + bit] + self.STROBE_WIDTH + self.TESTER_EDGE + self.STEP_DELAY
                 weight = 2.0 ** -(bit + 2)
                 points.append(f"{start:.9e} 0 {start + self.STEP_EDGE:.9e} {weight:.9e}"
                               f" {start + self.STEP_TIME:.9e} {weight:.9e}"
@@ -271,7 +274,7 @@ class ScreenSchedule:
         level = 1
         for strobe, new in ((self.STROBES - 1, 0), (2 * self.STROBES - 1, 1), (2 * self.STROBES, 0)):
             at = self.read_time(strobe) + self.SELECT_DELAY
-            points.append(f"{at:.9e} {level} {at + self.STEP_EDGE:.9e} {new}")
+            points.append(f"{at:.9e} {level} {at + self.SELECT_EDGE:.9e} {new}")
             level = new
         lines.append(f"VSELECT tester_select 0 pwl({' '.join(points)})")
         lines.append(f".param step_time={self.STEP_TIME:.9e}")

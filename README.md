@@ -74,12 +74,12 @@ The tools come from the build machine: xschem, ngspice 45 and the IHP SG13G2 kit
 
 The tester writes every word with 0xFFFF, the value that opens each read stack, applies 80 nA to ICAL (the pin carries about 100 pF, so it is applied at least 1.5 ms before the first search) and raises TM with CE low. TM must change only while CE is low. Then:
 
-1. With column 1 selected (TSEL = 1), VTH is searched from VSS to VDD in 12 binary strobes, one every 100 us. This is threshold B.
-2. With column 0 selected, the same search gives threshold A.
+1. With column 1 selected (TSEL = 1) and given 100 us, VTH is searched from VSS to VDD in 10 binary strobes, one every 20 us, to a step of VDD/2048. This is threshold B.
+2. With column 0 selected and given 100 us, the same search gives threshold A.
 3. The tester drives ICAL to VSS, waits 100 us and strobes column 0 against threshold B.
 4. Columns 1 to 15 are each selected, given 100 us and strobed against threshold A.
 
-FLAG is 1 after a strobe when the column leaks more than the reference column plus 8 nA. With 1 mV between SOUT and VTH it is valid within 30 ns of the rising edge of STB. The benches raise STB for 80 ns and read FLAG after 40 ns. A search that ends within two steps of either limit is a failed calibration. The benches play this procedure (`benches/screen_tester.inc`).
+FLAG is 1 after a strobe when the column leaks more than the reference column plus 8 nA. With 1 mV between SOUT and VTH it is valid within 30 ns of the rising edge of STB. The benches raise STB for 80 ns, read FLAG after 40 ns and move VTH 1 us after STB falls. A search that ends within two steps of either limit is a failed calibration. The benches play this procedure (`benches/screen_tester.inc`).
 
 ## Repository
 

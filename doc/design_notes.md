@@ -323,6 +323,19 @@ The tester in the netlist (see "Stopped screen runs") keeps every breakpoint tha
 
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
+The fourth attempt cut the strobes and the register's edges. The searches take 10 strobes instead of 12 (a step of VDD/2048, 0.59 mV at 1.2 V, about 0.35 nA near 38 nA at 46 mV per doubling), the search strobes on one column are 20 us apart instead of 100 us, and the register's step pulse starts 1 us after the strobe falls with 0.5 us edges instead of 1 ns after the read corner with 0.5 ns edges. Screen runs with the defect on column 0 (`signoff sim` on copies of the bench, schematic, tt and fast at 25 and 125 C):
+
+| Variant | Timepoints, tt 25 C / tt 125 C / fast 25 C / fast 125 C | Thresholds A, B at tt, 25 C (V) | Wrong flags |
+| --- | --- | --- | --- |
+| 12 strobes, 100 us apart (before) | 3,863 at tt, 25 C | 0.72466, 0.64204 | 0 |
+| 10 strobes, 20 us apart | 3,398 / 3,311 / 3,458 / 3,561 | 0.72480, 0.64160 | 0 in all four |
+| as above, one settle corner instead of three | 3,139 / 3,069 / 3,185 / 3,319 | 0.71074, 0.64277 | 0 in all four |
+| 10 strobes, 20 us apart, slow step pulses (chosen) | 3,321 / 3,275 / 3,371 / 3,534 | 0.72597, 0.64161 | 0 in all four |
+
+With one settle corner threshold A moved by 14 mV, as it did without corners before, so the three corners stay. The chosen timing saves 9 to 14 % of the timepoints. Its threshold A lies 1.1 to 1.3 mV from the other timings at tt and fast, two steps of the search, which is the size of the latch's toggle move within a run (row 22 of the review table).
+
+Saved timepoint by timepoint (tt, 25 C, chosen timing), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe is therefore the floor of this bench, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, so the budget cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
+
 ## CPU by bench
 
 One run on one core (schematic), from the CI run of this design (`.ci/run` on a clean clone of 7ba8d24, empty HOME, 8 cores, nothing else running). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores, and their timepoints come from earlier `signoff sim` runs of the same benches. The machine runs eight simulations at once, so timepoints compare better than seconds.
