@@ -252,7 +252,7 @@ The noise bench runs from the same configuration (`signoff sim benches/studies.t
 ## Screen search
 
 - With the trapezoidal rule the screen and typical runs stopped on 'timestep too small' at strobe and clock edges. The screen procedure sets Gear integration.
-- Search strobes and column strobes are 100 us apart, so every strobe starts from the same settled state of SOUT and of the latch's integrating nodes.
+- Column strobes are 100 us apart, the dwell. Search strobes on one column are 20 us apart, since only VTH moves between them. The kick bench finds SOUT within 0.24 mV of its level 20 ns after a strobe at tt, 25 C, but 2.0 mV above it 100 ns after the strobe at fast, 25 C, which has not been followed to 20 us.
 - The first screen bench simulated the whole macro (about 3,100 devices) and cost 7 to 8 minutes a run, which put the 120 screen runs of CI near 16 core-hours. The screen bench now holds the 16 columns, the mirror, the sensor and the latch (about 2,250 devices). It plays the control block (precharge until test mode starts, then every enable low) and the row decoder, whose drivers hold every wordline at VSS in test mode. The typical bench still runs the whole macro, decoder and control included, through the same screen procedure.
 
 ## Breakpoints after a resumed transient
