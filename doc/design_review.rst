@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Decisions are not reproducible. At fast, 125 C the runs with the defect on column 0 and on column 9 are one circuit during the search on column 1, yet threshold B came out 0.38269 and 0.37238 V.
      - serious
      - The cause was numerical. The tester procedure stopped and resumed the transient at every strobe, and a resumed transient in ngspice 45 drops every breakpoint within 1 ns of the current time, so tester edges and strobe corners were stepped over and a single step across the strobe's fall could flip the SR latch or stop the run on 'timestep too small'. The tester's two searches are now registers in the netlist that integrate a step pulse after each strobe, and the screen runs as one transient that keeps every breakpoint. At fast, 125 C four strobe timings gave the same thresholds to the last bit, within 1.3 mV of the same bench at reltol 1e-5 (5.6 mV at tt, 25 C), and a whole mismatch trial at fast (104 runs) finished with no stopped run. At slow, 25 C the two calibrations on identical columns, 13 mV apart under the stopping tester, are now equal. In CI two of 100 mismatch runs still stop at a rising edge of STB, which is open (design notes).
-     - ``screen`` rows. The toggle bench (``benches/toggle.sp``, one column, sensor, mirror and latch, outside CI) searches one current twice after opposite decisions: the toggle points differ by 0.19 mV (0.022 nA) at tt, 25 C and 0.13 mV (0.044 nA) at fast, 125 C, so the previous decision is not the cause. The 25 C and 125 C runs at fast without mismatch give both thresholds equal to 3 nV with the defect on any of columns 2 to 15 (design notes, "Defect on every column").
+     - ``screen`` rows. The toggle bench (``benches/toggle.sp``, one column, sensor, mirror and latch, outside CI) searches one current twice after opposite decisions: the toggle points differ by 0.19 mV (0.022 nA) at tt, 25 C and 0.13 mV (0.044 nA) at fast, 125 C without mismatch, and by 0.09 to 4.94 mV (up to 0.77 nA) in four mismatch samples at fast, 125 C, the largest where SOUT sits lowest (0.35 V). The 25 C and 125 C runs at fast without mismatch give both thresholds equal to 3 nV with the defect on any of columns 2 to 15 (design notes, "Defect on every column").
    * - 13
      - The sensor has one gain stage, and its slope is proportional to absolute temperature. At ss, 1.08 V, -40 C it gives 37 mV per doubling up to 32 nA and 32.7 mV from 32 to 64 nA.
      - serious
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 22
      - The latch's toggle point moves by 5 mV within one run. Fast, 125 C, mismatch sample 1: the search on column 0 toggles 6.2 mV below SOUT, the search on column 1 0.9 mV below it, and column 8 sets FLAG at 0.22 mV above VTH where column 2 does not at 1.43 mV. Near 30 nA and 55 mV per doubling, 5 mV is 2 nA of the 8 nA margin.
      - serious
-     - Not built yet: gain ahead of the latch (the two push-pull inverter stages of row 13), so that each mV of latch, kick or integration error costs fewer nA.
-     - ``sensor_gain_stages`` in the pending list. The short bench that repeats the toggle point of one current in mismatch samples is not built yet.
+     - Not fixed. The toggle bench (one column, the sensor, the mirror and the latch, outside CI) in four mismatch samples at fast, 125 C moves the toggle point by 0.09 to 4.94 mV between opposite previous decisions (0.03 to 0.77 nA, one sigma 2.38 mV or 0.36 nA), the largest where SOUT sits at 0.35 V near the bottom of the latch's input range. Gain ahead of the latch and a higher output level (row 13) are not built.
+     - ``sensor_gain_stages`` and ``screen_mismatch`` in the pending list; the toggle bench's runs in the design notes ("Sensor gain stages").
    * - 23
      - The bitline is measured near the supply. SBUS sits at 1.074 to 1.095 V while columns are strobed at fast, 125 C, where every read stack leaks at its largest drain bias. With the bitline at 0.75 V a column's 16 cells leak 23.8 to 27.2 nA (sigma 2.2 to 3.7 nA over 16 columns in four draws) and its precharge PMOS adds 6.0 to 6.3 nA. A drain of 0.25 V cuts a 0.3/0.13 um device's off current by 40 % at the same relative spread, and a longer device leaks more.
      - serious

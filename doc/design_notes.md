@@ -93,7 +93,7 @@ The set below is proposed for review before it is built. None of it has been sim
 
 With all of it the study gives one sigma of 1.99 nA for the whole error of columns 2 to 15 and 2.29 nA for columns 0 and 1, that is 4.0 and 3.5 sigma inside the 8 nA margin at ff, 125 C. Not counted are the cascode's gate-source voltage, which grows with the current and so lowers the bitline of a leakier column (about 39 mV for a 16 nA defect on a 12.7 nA column, which at the cells' 21 nA/V near 0.25 V takes about 0.8 nA from the defect and 0.5 nA from the reference plus 8 nA), and the latch's toggle point moving within a run (about 0.9 nA for 5 mV at 21 nA and 55 mV per doubling). The lower column current helps the last, since a millivolt at SOUT is worth fewer nanoamps.
 
-The change was reviewed before it was built and failed on ten cases, which are rows 31 to 40 of the review table. Three are serious. A bitline left at VDD no longer settles within the dwell once the mirror sinks on the sensor side, the mean of both thresholds turns a defect on a reference column plus one elsewhere into a coin toss, and with the systematic terms carried (toggle move, mirror off leakage, cascode loss) the margin is 2.8 to 3.2 sigma, not 4. The change is therefore not built, and `screen_mismatch` stays in the pending list. A next design needs a bias driver that sinks and sources, a selection that holds the new bitline on that driver before its switch closes, a fallback from the mean to the lower threshold when the two disagree, and a toggle move within a run of about 1 mV at SOUT. The toggle bench puts the share of the previous decision at 0.19 mV at most, and the 5 mV move within one mismatch run (row 22 of the review table) has not been traced.
+The change was reviewed before it was built and failed on ten cases, which are rows 31 to 40 of the review table. Three are serious. A bitline left at VDD no longer settles within the dwell once the mirror sinks on the sensor side, the mean of both thresholds turns a defect on a reference column plus one elsewhere into a coin toss, and with the systematic terms carried (toggle move, mirror off leakage, cascode loss) the margin is 2.8 to 3.2 sigma, not 4. The change is therefore not built, and `screen_mismatch` stays in the pending list. A next design needs a bias driver that sinks and sources, a selection that holds the new bitline on that driver before its switch closes, a fallback from the mean to the lower threshold when the two disagree, and a toggle move within a run of about 1 mV at SOUT. The toggle bench puts the share of the previous decision at 0.19 mV without mismatch and up to 4.94 mV in four mismatch samples at fast, 125 C (see "Sensor gain stages").
 
 ## Read sense trip point
 
@@ -244,7 +244,16 @@ The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9
 | tt, 25 C | 0.644 V | 8.61 mV/nA | +0.516 mV | +0.328 mV | 0.19 mV, 0.022 nA |
 | fast, 125 C | 0.425 V | 2.81 mV/nA | +0.172 mV | +0.047 mV | 0.13 mV, 0.044 nA |
 
-The previous decision therefore moves the toggle point by four to six steps of the search, far less than the 5 to 10 mV that the screen runs showed at fast, 125 C. Those come from elsewhere in the screen run (the timestep and the settling of SOUT and VTH between strobes are still candidates).
+Without mismatch the previous decision therefore moves the toggle point by four to six steps of the search. In mismatch it can move it by 5 mV. The same bench in four mismatch samples at fast, 125 C (`signoff sim benches/studies.toml toggle --corner fast --at temp=125 --samples 4`, schematic) gave:
+
+| Sample | SOUT | Transimpedance | After a 1 | After a 0 | Difference |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 0.350 V | 6.40 mV/nA | -6.52 mV | -11.45 mV | 4.94 mV, 0.771 nA |
+| 2 | 0.453 V | 2.40 mV/nA | +1.61 mV | +1.52 mV | 0.09 mV, 0.039 nA |
+| 3 | 0.368 V | 5.55 mV/nA | -7.02 mV | -7.20 mV | 0.19 mV, 0.034 nA |
+| 4 | 0.447 V | 2.51 mV/nA | +1.36 mV | +1.11 mV | 0.25 mV, 0.099 nA |
+
+The latch's own offset (-11.5 to +1.6 mV) is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and in sample 1, where SOUT sits lowest (0.35 V, near the bottom of the NMOS input pair's range), it is 4.94 mV or 0.77 nA. The spread over the four samples is 2.38 mV, 0.36 nA in one sigma. This is the size of the 5 mV move within a run that the screen's mismatch runs showed, so the latch's memory at a low input level is a likely part of it. A sensor output nearer mid-supply, which the gain stages would give, is the fix in view.
 
 The noise bench runs from the same configuration (`signoff sim benches/studies.toml strongarm_noise --corner C --at temp=T`).
 
