@@ -198,7 +198,9 @@ class ScreenSchedule:
     # the latch decides within 30 ns with 1 mV at its input. FLAG is read and VTH moved 40 ns
     # before the strobe falls, so VTH has settled before the latch resets
     STROBE_WIDTH = 80e-9
-    SETTLE_CORNERS = 3
+    EDGE_CORNERS = 4
+    SETTLE_CORNER = 2e-9
+    SETTLE_CORNERS = 8
     READ_BEFORE_FALL = 40e-9
 
     TESTER_EDGE = 2e-9
@@ -287,14 +289,17 @@ class ScreenSchedule:
             lines.append(f"RTSEL{bit} tsel{bit}_tester tsel{bit} {SOURCE_OHMS}")
         points = ["0 0"]
         for strobe, at in enumerate(self.strobes):
-            # corners 4, 8 and 16 ns after the rising edge ends hold the timestep to a tenth of
-            # the time since the last corner while the latch decides, and a corner at the
-            # read lands a timepoint on it; without them ngspice can step over the decision
+            # corners every 0.5 ns on the rising edge and every 2 ns for 16 ns after it keep the
+            # timestep short while the latch moves, and a corner at the read lands a timepoint
+            # on it. A step of 0.8 ns on the edge or 3.4 ns in the decision once left a NaN at
+            # every node, and ngspice 45 then fails every smaller step as well
             edge = self.TESTER_EDGE
-            settle = "".join(f" {at + edge + 4e-9 * 2 ** k:.9e} {vdd}" for k in range(self.SETTLE_CORNERS))
+            rise = "".join(f" {at + edge * k / self.EDGE_CORNERS:.9e} {{vdd*{k}/{self.EDGE_CORNERS}}}"
+                           for k in range(1, self.EDGE_CORNERS))
+            settle = "".join(f" {at + edge + self.SETTLE_CORNER * k:.9e} {vdd}" for k in range(1, self.SETTLE_CORNERS + 1))
             fall = at + self.STROBE_WIDTH
             read = self.read_time(strobe)
-            points.append(f"{at:.9e} 0 {at + edge:.9e} {vdd}{settle} {read:.9e} {vdd} {fall:.9e} {vdd} {fall + edge:.9e} 0")
+            points.append(f"{at:.9e} 0{rise} {at + edge:.9e} {vdd}{settle} {read:.9e} {vdd} {fall:.9e} {vdd} {fall + edge:.9e} 0")
         lines.append(f"VSTB stb_tester 0 pwl({' '.join(points)})")
         lines.append(f"RSTB stb_tester stb {SOURCE_OHMS}")
         lines += self.search_sources()

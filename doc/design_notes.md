@@ -285,9 +285,37 @@ The typical bench, which runs the whole macro through the same tester, then stop
 
 A trial of the whole mismatch run with this tester (`signoff sim ... screen --corner fast --samples 50 --at temp=25,125`, schematic, the four corner runs at fast included) finished all 104 runs, none stopped. It ran with 1 pF registers and step currents, which became 100 pF for the shunt of the typical bench. The same integral holds either way, and the eight corner runs at tt and fast gave 0 wrong flags with both, with thresholds within 0.9 mV. At 25 C all 50 samples read 0 wrong flags, samples 8 and 12 included. At 125 C 29 of 50 samples have wrong flags (16 with 1, 10 with 2, one each with 3, 6 and 10), against 21 of 48 in the CI run of the stopping tester, from the column spread (see "Column-to-column spread"). The runs took 3,851 to 4,140 timepoints and 236 to 332 s with seven at once on the machine.
 
-The CI run of this design still had two of the 100 mismatch runs stop, on other samples (25 C sample 13 at 1.60058 ms and 125 C sample 6 at 2.70083 ms, both 0.6 ns into the rising edge of a strobe, after the 1 pF registers had become 100 pF). Saved node by node, sample 13 shows nothing out of range at its last timepoint (STB at 0.40 V, ON and OP 1 mV above VDD, the tail node falling), and every step from there fails down to 2e-16 s. Both decks finish with `rshunt = 1e12`, but a trial of the screen bench with the shunt (25 samples at 25 C, stopped after 19 of them) had sample 10 stop at 1.60059 ms, so the shunt moves the stops as the 1 pF pin capacitance did. The breakpoints that the resume dropped were one cause; the stop at a rising edge in a single transient is another, still open. The next step is a short deck of the latch, sensor and mirror started from a stopped run's saved node voltages, to find the device whose evaluation fails at every step size. The CI run of 7ba8d24 on a clean clone stopped at the same two samples and the same times (1.60058 ms and 2.70083 ms), with ngspice naming node `tm` in both, so the stops repeat with the seeds and do not come from the load of the machine.
+The CI run of this design still had two of the 100 mismatch runs stop, on other samples (25 C sample 13 at 1.60058 ms and 125 C sample 6 at 2.70083 ms, after the 1 pF registers had become 100 pF). Saved node by node, sample 13 shows nothing out of range at its last timepoint (STB at 0.40 V, ON and OP 1 mV above VDD, the tail node falling), and every step from there fails down to 2e-16 s. Both decks finish with `rshunt = 1e12`, but a trial of the screen bench with the shunt (25 samples at 25 C, stopped after 19 of them) had sample 10 stop at 1.60059 ms, so the shunt moves the stops as the 1 pF pin capacitance did. The breakpoints that the resume dropped were one cause. The stop in a single transient is traced in the subsection below. The CI run of 7ba8d24 on a clean clone stopped at the same two samples and the same times (1.60058 ms and 2.70083 ms), with ngspice naming node `tm` in both, so the stops repeat with the seeds and do not come from the load of the machine.
 
 At slow, 25 C the two calibrations on identical healthy columns (defect on column 9) gave 0.79326 V on column 0 and 0.78034 V on column 1 under the stopping tester, 13 mV apart, in the 60 ns and the 80 ns strobe timings alike. With the tester in the netlist they give 0.794838 and 0.794838 V (`signoff sim ... screen --corner slow --at temp=25 --at defect_column=9`, schematic, 3,840 timepoints, 270 s), so that difference came from the dropped breakpoints as well.
+
+### NaN after an oversized step
+
+The two stopped decks of the clean-clone CI run (fast, 25 C sample 13 and fast, 125 C sample 6) were rerun outside signoff with `ngspice -b run.sp`, on copies, one change at a time. Both stop exactly where CI stopped, after the same 1,666 and 2,764 accepted timepoints. The 25 C run stops 0.6 ns into the rising edge of strobe 15 (STB at 0.40 V). The 125 C run stops 13.2 ns after strobe 26 began, while the latch regenerates (OP at 0.90 V and falling 0.23 V in the last 1.7 ns step, ON at 1.23 V), and not on the edge.
+
+| Run (copy of the stopped deck) | What it showed |
+| --- | --- |
+| `save all`, raw file written after the abort | the same stops, after steps of 0.2 and 0.4 ns from the strobe's first corner at 25 C and of 0.22, 0.43, 0.86 and 1.72 ns at 125 C, with no node out of range and no non-finite value at the last timepoint |
+| `set ngdebug` (25 C) | every rejected step reports "node tm is nan", so the solution is NaN at every node and tm is only the first row |
+| `show all` after the abort | every device current is NaN. At 125 C KLU also reports a singular matrix at the gate node of the mirror device XMO_13, which follows from the NaN |
+| every external node pinned by a source at its saved value, 2 fs transient (both) | every device, the B-sources included, evaluates to finite values at the saved state |
+| `.ic` on every saved node with `uic` | KLU refuses `.ic` with `uic` ("cannot create a new element") and the PSP internal nodes take no `.ic`. On the default solver the 25 C state runs on for 5 ns |
+| the mirror device XMO_13 and the sensor's test-mode pair XMNZA and XMNZB alone, DC sweeps at the saved biases (ff, typical models) | currents and derivatives smooth, no step or non-finite value |
+| a preloaded trap on invalid floating-point operations (both) | the PSP model makes invalid intermediate values throughout the run, not only at the stop, so this did not name an instance |
+| one extra STB corner on the waveform, 0.07 ns after the last accepted point at 125 C and 0.7 ns after strobe 15 began at 25 C | both run to the end with 0 wrong flags. At 125 C every timepoint up to the stop is identical, and the step after it lands on the corner |
+
+The stop is therefore made by one step and not by a bias. The state at the last accepted timepoint is finite, and a shorter next step from it runs through. The step that the step control tries next is long for a latch in motion (about 0.8 ns on the 2 ns edge, 3.4 ns in the decision), and an iterate of that step produces a NaN. ngspice 45 evaluates OSDI devices at the previous Newton iterate, which is then NaN at every node, so every smaller step fails as well, down to 2e-16 s. That is why no tolerance moved the stops, while the shunt, the solver and the integration method, which change the step history, did. The element whose evaluation first returned the NaN was not identified. The invalid operations trapped at the stops came from the PSP model, which makes them throughout every run, and from ngspice itself.
+
+The tester now keeps the timestep short where the latch moves. STB has corners every 0.5 ns on its rising edge and every 2 ns for 16 ns after it (8 corners, against three at 4, 8 and 16 ns before), and ngspice restarts with a short step after each of them. No tolerance, limit or circuit changed, and the typical bench, which uses the same schedule, gets the same corners.
+
+The same two decks with only the new STB waveform (`ngspice -b run.sp` on copies, schematic, KLU, Gear) run to the end:
+
+| Run | Stopped deck | One extra corner | New corners |
+| --- | --- | --- | --- |
+| fast, 25 C, sample 13 | stop at 1.60058 ms, 1,666 timepoints | 0 wrong flags, thresholds 0.533189 and 0.531563 V, 4,000 timepoints, 264 s | 0 wrong flags, thresholds 0.533189 and 0.531577 V, 5,303 timepoints, 271 s |
+| fast, 125 C, sample 6 | stop at 2.70083 ms, 2,764 timepoints, thresholds 0.437655 and 0.445532 V | 0 wrong flags, thresholds 0.437655 and 0.445532 V, 3,924 timepoints, 223 s | 0 wrong flags, thresholds 0.432964 and 0.441987 V, 5,365 timepoints, 270 s |
+
+The defect reads 16.0 nA on column 9 in all four runs. The corners cost about a third more timepoints and a fifth more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV, which is the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), not a change of the circuit. TTRESULT The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
 
 ## Defect on every column
 
@@ -317,7 +345,7 @@ The second was the 80 ns strobe. The kick is held by the 2 pF capacitor on SOUT,
 
 The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
-The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before.
+The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before. The STB corners that keep the step short during a decision (see "NaN after an oversized step") raise that to 5,245 to 5,365 timepoints and 249 to 271 s in the three runs made with them (tt, 25 C with the defect on column 0, and the two samples at fast that had stopped).
 
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
