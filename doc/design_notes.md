@@ -304,7 +304,7 @@ The two stopped decks of the clean-clone CI run (fast, 25 C sample 13 and fast, 
 | a preloaded trap on invalid floating-point operations (both) | the PSP model makes invalid intermediate values throughout the run, not only at the stop, so this did not name an instance |
 | one extra STB corner on the waveform, 0.07 ns after the last accepted point at 125 C and 0.7 ns after strobe 15 began at 25 C | both run to the end with 0 wrong flags. At 125 C every timepoint up to the stop is identical, and the step after it lands on the corner |
 
-The stop is therefore made by one step and not by a bias. The state at the last accepted timepoint is finite, and a shorter next step from it runs through. The step that the step control tries next is long for a latch in motion (about 0.8 ns on the 2 ns edge, 3.4 ns in the decision), and an iterate of that step produces a NaN. ngspice evaluates OSDI devices at the previous Newton iterate, as the OSDI load routine of its public source shows, and after the failed attempt that iterate is NaN at every node (the `ngdebug` run), so every smaller step fails as well, down to 2e-16 s. That is why no tolerance moved the stops, while the shunt, the solver and the integration method, which change the step history, did. The element whose evaluation first returned the NaN was not identified. The invalid operations trapped at the stops came from the PSP model, which makes them throughout every run, and from ngspice itself.
+The stop is therefore made by one step and not by a bias. The state at the last accepted timepoint is finite, and a shorter next step from it runs through. The step that the step control tries next is long for a latch in motion (about 0.8 ns on the 2 ns edge, 3.4 ns in the decision), and an iterate of that step produces a NaN. ngspice evaluates OSDI devices at the previous Newton iterate, as the OSDI load routine of its public source shows, and after the failed attempt that iterate is NaN at every node (the `ngdebug` run), so every smaller step fails as well, down to 2e-16 s. That is why none of the tolerances tried in the design review's runs (reltol 1e-4, chgtol 1e-16 with abstol 1e-14, maxord 2, gmin 1e-12) moved the stops, while the shunt, the default solver and trapezoidal integration, which change the step history, moved or removed them. The element whose evaluation first returned the NaN was not identified. The invalid operations trapped at the stops came from the PSP model, which makes them throughout every run, and from ngspice itself.
 
 The tester now keeps the timestep short where the latch moves. STB has corners every 0.5 ns on its rising edge and every 2 ns for 16 ns after it (8 corners, against three at 4, 8 and 16 ns before), and ngspice restarts with a short step after each of them. No tolerance, limit or circuit changed, and the typical bench, which uses the same schedule, gets the same corners.
 
@@ -315,7 +315,7 @@ The same two decks with only the new STB waveform (`ngspice -b run.sp` on copies
 | fast, 25 C, sample 13 | stop at 1.60058 ms, 1,666 timepoints | 0 wrong flags, thresholds 0.533189 and 0.531563 V, 4,000 timepoints, 264 s | 0 wrong flags, thresholds 0.533189 and 0.531577 V, 5,303 timepoints, 271 s |
 | fast, 125 C, sample 6 | stop at 2.70083 ms, 2,764 timepoints, thresholds 0.437655 and 0.445532 V | 0 wrong flags, thresholds 0.437655 and 0.445532 V, 3,924 timepoints, 223 s | 0 wrong flags, thresholds 0.432964 and 0.441987 V, 5,365 timepoints, 270 s |
 
-The defect reads 16.0 nA on column 9 in all four runs. The corners cost about a third more timepoints and a fifth more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV, which is the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), not a change of the circuit. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
+The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one extra corner the new corners cost 33 and 37 % more timepoints and 3 and 21 % more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV. That is of the size of the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), since the circuit did not change. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
 
 ## Defect on every column
 
