@@ -315,7 +315,7 @@ The same two decks with only the new STB waveform (`ngspice -b run.sp` on copies
 | fast, 25 C, sample 13 | stop at 1.60058 ms, 1,666 timepoints | 0 wrong flags, thresholds 0.533189 and 0.531563 V, 4,000 timepoints, 264 s | 0 wrong flags, thresholds 0.533189 and 0.531577 V, 5,303 timepoints, 271 s |
 | fast, 125 C, sample 6 | stop at 2.70083 ms, 2,764 timepoints, thresholds 0.437655 and 0.445532 V | 0 wrong flags, thresholds 0.437655 and 0.445532 V, 3,924 timepoints, 223 s | 0 wrong flags, thresholds 0.432964 and 0.441987 V, 5,365 timepoints, 270 s |
 
-The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one extra corner the new corners cost 33 and 37 % more timepoints and 3 and 21 % more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV. That is of the size of the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), since the circuit did not change. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
+The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one extra corner the new corners cost 33 and 37 % more timepoints and 3 and 21 % more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV. That is of the size of the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), since the circuit did not change. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The same tt deck at reltol 1e-5 with the new corners gives 0.724951 and 0.644092 V again (12,396 timepoints, 784 s), so at tt the new corners remove the 2.1 mV that the old waveform left on threshold B. FASTRESULT The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
 
 ## Defect on every column
 
