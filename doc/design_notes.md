@@ -315,7 +315,20 @@ The same two decks with only the new STB waveform (`ngspice -b run.sp` on copies
 | fast, 25 C, sample 13 | stop at 1.60058 ms, 1,666 timepoints | 0 wrong flags, thresholds 0.533189 and 0.531563 V, 4,000 timepoints, 264 s | 0 wrong flags, thresholds 0.533189 and 0.531577 V, 5,303 timepoints, 271 s |
 | fast, 125 C, sample 6 | stop at 2.70083 ms, 2,764 timepoints, thresholds 0.437655 and 0.445532 V | 0 wrong flags, thresholds 0.437655 and 0.445532 V, 3,924 timepoints, 223 s | 0 wrong flags, thresholds 0.432964 and 0.441987 V, 5,365 timepoints, 270 s |
 
-The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one extra corner the new corners cost 33 and 37 % more timepoints and 3 and 21 % more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV. That is of the size of the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), since the circuit did not change. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The same tt deck at reltol 1e-5 with the new corners gives 0.724951 and 0.644092 V again (12,396 timepoints, 784 s), so at tt the new corners remove the 2.1 mV that the old waveform left on threshold B. FASTRESULT The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
+The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one extra corner the new corners cost 33 and 37 % more timepoints and 3 and 21 % more CPU. At fast, 125 C the shorter steps move both thresholds down by 3.5 to 4.7 mV. That is of the size of the numerical error of the StrongARM decision at the default tolerances (see "Benches of the present sensor" and the design review's finding on the latch's toggle point), since the circuit did not change. At tt, 25 C with the defect on column 0 (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, schematic) the bench reads 0 wrong flags of 16 flags read, thresholds 0.724951 and 0.644092 V, 5,245 timepoints and 249 s. The same deck with the old STB waveform gives 0 wrong flags, 0.724658 and 0.642041 V, 3,863 timepoints and 229 s (ngspice on a copy of the signoff deck), so the corners move the thresholds by 0.3 and 2.1 mV there. The same tt deck at reltol 1e-5 with the new corners gives 0.724951 and 0.644092 V again (12,396 timepoints, 784 s), so at tt the new corners remove the 2.1 mV that the old waveform left on threshold B. At fast, 125 C with the defect on column 9 and reltol 1e-5 the new corners give 0.424588 V for both thresholds (13,170 timepoints, 664 s, ngspice on a copy of the signoff deck), 3 uV from the same run at the default reltol and 5.2 mV from the 0.429741 V of the old waveform. The old strobe therefore left up to about 5 mV of step error on the thresholds at fast, 125 C, of the size of the toggle-point moves in the design review's finding on the latch. A signoff run of the changed bench (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --samples 6 -j 1`, schematic) against the clean-clone CI run of the old waveform gave the following.
+
+| Run | CI, old corners (A, B, wrong flags, timepoints) | New corners |
+| --- | --- | --- |
+| defect on column 0 | 0.462945 and 0.429741 V, 0 wrong flags, 4,027 timepoints | 0.462935 and 0.424585 V, 0 wrong flags, 5,486 timepoints |
+| defect on column 9 | 0.429741 and 0.429741 V, 0 wrong flags, 3,985 timepoints | 0.424585 and 0.424585 V, 0 wrong flags, 5,463 timepoints |
+| sample 1 | 0.412017 and 0.426390 V, 6 wrong flags, 3,990 timepoints | 0.413306 and 0.422329 V, 6 wrong flags, 5,354 timepoints |
+| sample 2 | 0.439087 and 0.421362 V, 0 wrong flags, 3,962 timepoints | 0.434575 and 0.422007 V, 0 wrong flags, 5,357 timepoints |
+| sample 3 | 0.418462 and 0.423940 V, 0 wrong flags, 3,941 timepoints | 0.412983 and 0.419429 V, 0 wrong flags, 5,370 timepoints |
+| sample 4 | 0.379146 and 0.396870 V, 10 wrong flags, 3,872 timepoints | 0.384302 and 0.398481 V, 4 wrong flags, 5,379 timepoints |
+| sample 5 | 0.442164 and 0.442954 V, 1 wrong flag, 3,947 timepoints | 0.438120 and 0.446177 V, 1 wrong flag, 5,388 timepoints |
+| sample 6 | stopped on timestep too small, 2,764 timepoints | 0.432964 and 0.441987 V, 0 wrong flags, 5,365 timepoints |
+
+Sample 6 now runs through. The wrong flags at 125 C come from the column spread (see "Column-to-column spread") and change with the thresholds. Sample 6 matches the run of its CI deck with the new waveform to the last digit. The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
 
 ## Defect on every column
 
@@ -345,7 +358,7 @@ The second was the 80 ns strobe. The kick is held by the 2 pF capacitor on SOUT,
 
 The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
-The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before. The STB corners that keep the step short during a decision (see "NaN after an oversized step") raise that to 5,245 to 5,365 timepoints and 249 to 271 s in the three runs made with them (tt, 25 C with the defect on column 0, and the two samples at fast that had stopped).
+The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before. The STB corners that keep the step short during a decision (see "NaN after an oversized step") raise that to 5,245 to 5,486 timepoints and 237 to 271 s in the runs made with them (tt, 25 C with the defect on column 0, the two samples at fast that had stopped, and the corner runs and samples 1 to 6 at fast, 125 C).
 
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
