@@ -358,7 +358,7 @@ The second was the 80 ns strobe. The kick is held by the 2 pF capacitor on SOUT,
 
 The third, not merged, raised the maximum step to 50 us, with 3 ns tester edges and corners 5, 10 and 20 ns after the rising edge, so that no corner falls within the 2.5 ns that ngspice then drops. A run took 2,433 to 2,618 timepoints and 206 to 254 s (tt, 25 C and fast, 125 C with the defect on column 0; slow, 25 C and fs, 125 C with it on column 9). Its thresholds, however, moved by up to 21 mV. Against the same bench at reltol 1e-5 (10,463 and 11,057 timepoints, 676 and 700 s), the design's thresholds at tt, 25 C and fast, 125 C lie within 0.6 to 5.6 mV, reltol 1e-4 within 3.2 mV, and the 50 us step 4.5 to 20.8 mV away, so the coarser step was dropped.
 
-The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before. The STB corners that keep the step short during a decision (see "NaN after an oversized step") raise that to 5,245 to 5,486 timepoints and 237 to 271 s in the runs made with them (tt, 25 C with the defect on column 0, the two samples at fast that had stopped, and the corner runs and samples 1 to 6 at fast, 125 C).
+The tester in the netlist (see "Stopped screen runs") keeps every breakpoint that the stopping tester lost, so a run now takes 3,772 to 4,140 timepoints for about the same CPU as before. The STB corners that keep the step short during a decision (see "NaN after an oversized step") raise that to 5,245 to 5,486 timepoints and 237 to 272 s in the runs made with them (tt, 25 C with the defect on column 0, the two samples at fast that had stopped, and the corner runs and samples 1 to 6 at fast, 125 C).
 
 Each return of the timestep from an edge to 20 us takes about 16 timepoints, so 40 strobes cannot cost much less than 1,800 even with a latch that decides in a few timepoints. The 2,000 of the plan therefore also needs fewer strobes, which the error budget of the search has to allow.
 
