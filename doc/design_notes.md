@@ -382,9 +382,11 @@ The fourth attempt cut the strobes and the register's edges. The searches take 1
 | as above, one settle corner instead of three | 3,139 / 3,069 / 3,185 / 3,319 | 0.71074, 0.64277 | 0 in all four |
 | 10 strobes, 20 us apart, slow step pulses (chosen) | 3,321 / 3,275 / 3,371 / 3,534 | 0.72597, 0.64161 | 0 in all four |
 
-With one settle corner threshold A moved by 14 mV, as it did without corners before, so the three corners stay. The chosen timing saves 9 to 14 % of the timepoints. Its threshold A lies 1.1 to 1.3 mV from the other timings at tt and fast, two steps of the search, which is the size of the latch's toggle move within a run (row 22 of the review table).
+With one settle corner threshold A moved by 14 mV, as it did without corners before, so the corners stay. The slow step pulses save 9 to 14 % of the timepoints. Its threshold A lies 1.1 to 1.3 mV from the other timings at tt and fast, two steps of the search, which is the size of the latch's toggle move within a run (row 22 of the review table).
 
-Saved timepoint by timepoint (tt, 25 C, chosen timing), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe is therefore the floor of this bench, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, so the budget cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
+The strobe then took the corners of "NaN after an oversized step" (every 0.5 ns on the edge, every 2 ns for 16 ns after it), with the 10 strobes, the 20 us spacing and the slow step pulses kept. With the defect on column 0 a run takes 4,543 (tt, 25 C), 4,669 (tt, 125 C), 4,551 (fast, 25 C) and 4,817 (fast, 125 C) timepoints and 221 to 242 s, with 0 wrong flags and 16 read in all four (`signoff sim ... screen --corner tt,fast --at temp=25,125 --at defect_column=0`, schematic). At tt, 25 C its thresholds, 0.724771 and 0.643944 V, lie within 0.2 mV of the 12-strobe search at reltol 1e-5 (0.724951 and 0.644092 V), inside one step of the 10-strobe search. This is the screen bench as it stands.
+
+Saved timepoint by timepoint (tt, 25 C, with the slow step pulses and the three corners of before), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe is therefore the floor of this bench, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, so the budget cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
 
 ## CPU by bench
 
