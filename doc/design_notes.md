@@ -386,7 +386,7 @@ With one settle corner threshold A moved by 14 mV, as it did without corners bef
 
 The strobe then took the corners of "NaN after an oversized step" (every 0.5 ns on the edge, every 2 ns for 16 ns after it), with the 10 strobes, the 20 us spacing and the slow step pulses kept. With the defect on column 0 a run takes 4,543 (tt, 25 C), 4,669 (tt, 125 C), 4,551 (fast, 25 C) and 4,817 (fast, 125 C) timepoints and 221 to 242 s, with 0 wrong flags and 16 read in all four (`signoff sim ... screen --corner tt,fast --at temp=25,125 --at defect_column=0`, schematic). At tt, 25 C its thresholds, 0.724771 and 0.643944 V, lie within 0.2 mV of the 12-strobe search at reltol 1e-5 (0.724951 and 0.644092 V), inside one step of the 10-strobe search. This is the screen bench as it stands.
 
-Saved timepoint by timepoint (tt, 25 C, with the slow step pulses and the three corners of before), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe is therefore the floor of this bench, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, so the budget cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
+Saved timepoint by timepoint (tt, 25 C, with the slow step pulses and the three corners of before), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe was therefore the floor of that timing, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, and the corners that keep the latch's steps short raise a strobe to about 125 timepoints. The budget therefore cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
 
 ## CPU by bench
 
