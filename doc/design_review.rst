@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Stopped runs void the mismatch row. In the CI run of the netlist tester, 25 C sample 13 (at 1.60058 ms) and 125 C sample 6 (at 2.70083 ms) stop 0.6 ns into a rising edge of STB, every step failing down to 2e-16 s. A void run fails its row, so ``screen_mismatch`` cannot be met while any of its 100 runs stops.
      - serious
      - Fixed in the tester's strobe. Rerun from the CI decks, both stops are one step that is too long for a latch in motion (about 0.8 ns on the edge, 3.4 ns in the decision). An iterate of that step leaves a NaN at every node (``set ngdebug`` names every node, ``tm`` only first), and ngspice then fails every smaller step as well, so no tolerance moved the stop. The state before it is finite, and one extra corner lets both runs finish. STB now has corners every 0.5 ns on its rising edge and every 2 ns for 16 ns after it. The element that first returns the NaN was not named, since a deck started from the saved state does not stop and a floating-point trap fires throughout every run.
-     - Both stopped decks run to the end with the new corners (0 wrong flags each), and so do the corner runs and samples 1 to 6 at fast, 125 C (``signoff sim``, schematic). At tt, 25 C the thresholds equal those at reltol 1e-5 to the digit. The whole mismatch run is in CI (``screen_mismatch``).
+     - Both stopped decks run to the end with the new corners (0 wrong flags each), and so do the corner runs and samples 1 to 6 at fast, 125 C (``signoff sim``, schematic, with the 12-strobe search of before). At tt, 25 C the thresholds equal those at reltol 1e-5 to the digit. The whole mismatch run is in CI (``screen_mismatch``).
    * - 22
      - The latch's toggle point moves by 5 mV within one run. Fast, 125 C, mismatch sample 1: the search on column 0 toggles 6.2 mV below SOUT, the search on column 1 0.9 mV below it, and column 8 sets FLAG at 0.22 mV above VTH where column 2 does not at 1.43 mV. Near 30 nA and 55 mV per doubling, 5 mV is 2 nA of the 8 nA margin.
      - serious
