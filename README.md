@@ -40,7 +40,7 @@ All figures but those of the drawn column are from the schematic, simulated by t
 | Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met | CI of 7ba8d24 |
 | Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met | CI of 7ba8d24 |
 | Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met | CI of 7ba8d24 |
-| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs | met | sim |
+| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs of the 10-strobe search; with the strobe's present corners, 0 wrong and 16 read in the 4 runs made (tt and fast, defect on column 0) | met | sim |
 | Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 49 samples at 25 C; 0 in 21 and 1 to 10 wrong flags in 28 of 49 samples at 125 C; 2 runs stop on timestep too small | open: column leakage spread | CI of 7ba8d24 |
 | Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met | CI of 7ba8d24 |
 | Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags, 16 flags read | met | sim |
