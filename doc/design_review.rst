@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 16
      - CI is at its cut-off. The whole ``.ci/run`` took 106 to 115 minutes on 8 cores (about 700 core-minutes) against the 30-minute aim and the 120-minute cut-off.
      - serious
-     - Not met yet. The screen strobe was cut from about 85 to about 70 timepoints, which is not enough. The CI run of 7ba8d24 on a clean clone took 83 minutes on 8 cores and 555 core-minutes against the 240 of the budget; the screen is 85 % of it.
+     - Not met. The CI run of 7ba8d24 took 83 minutes on 8 cores and 555 core-minutes. The search now takes 10 strobes 20 us apart with slow register steps (9 to 14 % fewer timepoints), but the strobe's corners that keep the latch's steps short cost 35 % more, and the CI run of 7b1f899 took 93 minutes and 626 core-minutes against the 240 of the budget, the screen 81 % of it. A strobe costs about 125 timepoints, so 120 screen runs cannot fit the budget by timing alone (design notes, "Screen bench cost").
      - CPU by bench in the design notes.
    * - 17
      - The defect source is absent on some columns. It picked its column with ``==`` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for 3, 6, 7 and 15, so a 16 nA defect there never flowed.
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Stopped runs void the mismatch row. In the CI run of the netlist tester, 25 C sample 13 (at 1.60058 ms) and 125 C sample 6 (at 2.70083 ms) stop 0.6 ns into a rising edge of STB, every step failing down to 2e-16 s. A void run fails its row, so ``screen_mismatch`` cannot be met while any of its 100 runs stops.
      - serious
      - Fixed in the tester's strobe. Rerun from the CI decks, both stops are one step that is too long for a latch in motion (about 0.8 ns on the edge, 3.4 ns in the decision). An iterate of that step leaves a NaN at every node (``set ngdebug`` names every node, ``tm`` only first), and ngspice then fails every smaller step as well, so no tolerance moved the stop. The state before it is finite, and one extra corner lets both runs finish. STB now has corners every 0.5 ns on its rising edge and every 2 ns for 16 ns after it. The element that first returns the NaN was not named, since a deck started from the saved state does not stop and a floating-point trap fires throughout every run.
-     - Both stopped decks run to the end with the new corners (0 wrong flags each), and so do the corner runs and samples 1 to 6 at fast, 125 C (``signoff sim``, schematic, with the 12-strobe search of before). At tt, 25 C the thresholds equal those at reltol 1e-5 to the digit. The whole mismatch run is in CI (``screen_mismatch``).
+     - Both stopped decks run to the end with the new corners (0 wrong flags each), and so do the corner runs and samples 1 to 6 at fast, 125 C (``signoff sim``, schematic, with the 12-strobe search of before). At tt, 25 C the thresholds equal those at reltol 1e-5 to the digit. In the CI run of 7b1f899, 99 of the 100 mismatch runs finished and 125 C sample 21 stopped 17 ns into a strobe, inside the new corners, so the stop is rarer but not gone (``screen_mismatch`` in the pending list).
    * - 22
      - The latch's toggle point moves by 5 mV within one run. Fast, 125 C, mismatch sample 1: the search on column 0 toggles 6.2 mV below SOUT, the search on column 1 0.9 mV below it, and column 8 sets FLAG at 0.22 mV above VTH where column 2 does not at 1.43 mV. Near 30 nA and 55 mV per doubling, 5 mV is 2 nA of the 8 nA margin.
      - serious

@@ -30,23 +30,23 @@ Every block is a transistor-level schematic simulated in ngspice 45. One read co
 
 ## Results
 
-All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The last column names the run. "CI of 7ba8d24" is the `signoff run` that `.ci/run` made on a clean clone of an earlier commit whose benches for that row are unchanged. "sim" is a `signoff sim` run of the bench in this design at every corner the row names. CI repeats every run on each landing.
+All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. Every figure comes from the `signoff run` that `.ci/run` made on a clean clone of 7b1f899, which CI repeats on each landing.
 
-| Row | Limit | Result | Status | Run |
-| --- | --- | --- | --- | --- |
-| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.10 ns (worst slow, -40 C) | met | CI of 7ba8d24 |
-| Read access, stretch | 2.0 ns at most | as above | met (stretch) | CI of 7ba8d24 |
-| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at sf with Gear integration; 0 of 784 at tt, slow, fast and fs before the bench moved to Gear | met at sf, the others to be repeated by CI | sim at sf; CI of 7ba8d24 |
-| Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met | CI of 7ba8d24 |
-| Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met | CI of 7ba8d24 |
-| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met | CI of 7ba8d24 |
-| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs of the 10-strobe search; with the strobe's present corners, 0 wrong and 16 read in the 4 runs made (tt and fast, defect on column 0) | met | sim |
-| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 49 samples at 25 C; 0 in 21 and 1 to 10 wrong flags in 28 of 49 samples at 125 C; 2 runs stop on timestep too small | open: column leakage spread | CI of 7ba8d24 |
-| Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met | CI of 7ba8d24 |
-| Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags, 16 flags read | met | sim |
-| Drawn read column, DRC and LVS | 0 violations, a match | 0 violations, 141 devices and 40 ports match; the project's own LU.b and wide-metal script finds 0 violations | met | `signoff run signoff/read_column.toml`, SIGNOFF PASS |
-| Read access, extracted column | 3.0 ns at most (stretch 2.0 ns) | 0.475 to 1.270 ns (worst slow, -40 C) | met | `signoff run signoff/read_column.toml`, extracted |
-| Model against transistors, sequencer, flow | | not built yet | open | |
+| Row | Limit | Result | Status |
+| --- | --- | --- | --- |
+| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.10 ns (worst slow, -40 C) | met |
+| Read access, stretch | 2.0 ns at most | as above | met (stretch) |
+| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at every corner | met |
+| Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met |
+| Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
+| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met |
+| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs | met |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in all 50 samples at 25 C; 0 in 27 and 1 to 6 wrong flags in 22 of 49 samples at 125 C; sample 21 at 125 C stops on timestep too small | open: column leakage spread |
+| Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
+| Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags, 16 flags read | met |
+| Drawn read column, DRC and LVS | 0 violations, a match | 0 violations, 141 devices and 40 ports match; the project's own LU.b and wide-metal script finds 0 violations | met (`signoff/read_column.toml` ends SIGNOFF PASS) |
+| Read access, extracted column | 3.0 ns at most (stretch 2.0 ns) | 0.475 to 1.270 ns (worst slow, -40 C), extracted | met |
+| Model against transistors, sequencer, flow | | not built yet | open |
 
 The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget of the switches and carried in the screen's error budget). With the sensor as its source, the StrongARM's input-referred noise is 0.40 to 0.54 mV rms over the ten corner and temperature pairs and over the 0.5 mV budget at ss (0.521 mV at 25 C, 0.539 mV at 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis. The kick bench moves SOUT by 0.85 mV at the latch's decision and 1.56 mV at most during the strobe at tt, 25 C (0.76 and 1.62 mV at fast, 125 C). The screen is specified from 25 to 125 C. At -40 C the sensor's slope falls to 32.7 mV per doubling and its settling grows to 280 us (design notes, "Crossings").
 

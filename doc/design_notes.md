@@ -341,6 +341,8 @@ The defect reads 16.0 nA on column 9 in all four runs. Against the runs with one
 
 Sample 6 now runs through. The wrong flags at 125 C come from the column spread (see "Column-to-column spread") and change with the thresholds. Sample 6 matches the run of its CI deck with the new waveform to the last digit. The whole mismatch run (100 runs at fast) has not been rerun with the new corners, so other samples may still stop on an oversized step elsewhere.
 
+The CI run of 7b1f899, with the new corners and the 10-strobe search, finished 99 of the 100 mismatch runs. Fast, 125 C sample 21 stopped at 0.480597 ms, 17 ns after the sixth strobe of the search on column 0 began, inside the 2 ns corners ("trouble with node stb"). The corners therefore shorten the steps enough for most runs but do not remove the NaN, and its element is still not named. The run is voided by signoff and the row stays in the pending list.
+
 ## Defect on every column
 
 The defect sources once picked their column with `==` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for some columns (3, 6, 7 and 15), so a defect there never flowed. They now compare with a tolerance, and the procedure reads the defect current at its column's strobe, prints it as `defect_na` and counts 16 wrong flags when it is under 90 % of `idef`. The screen bench run with the defect on each of the 16 columns at fs, 125 C (`signoff sim ... screen --corner fs --at temp=125 --at defect_column=0,...,15`, schematic, before the bench moved to KLU) reads 16 nA at the defect's column and no wrong flag in every run, at 2,974 to 3,103 timepoints and 253 to 287 s each.
@@ -390,19 +392,21 @@ Saved timepoint by timepoint (tt, 25 C, with the slow step pulses and the three 
 
 ## CPU by bench
 
-One run on one core (schematic), from the CI run of this design (`.ci/run` on a clean clone of 7ba8d24, empty HOME, 8 cores, nothing else running). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores, and their timepoints come from earlier `signoff sim` runs of the same benches. The machine runs eight simulations at once, so timepoints compare better than seconds.
+One run on one core (schematic, the read column's read bench extracted), from the CI run of this design (`.ci/run` on a clean clone of 7b1f899, empty HOME, 8 cores, nothing else running, 17:08:27 to 18:41:03 UTC). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores. The machine runs eight simulations at once, so timepoints compare better than seconds.
 
 | Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes |
 | --- | --- | --- | --- | --- |
-| hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s (two DC sweeps and the post-processing) | two DC sweeps of 2 mV | 4 |
-| sensor | 10 | 7 to 10 s | 406 in the settling transient | 1 |
-| read | 10 | 46 to 60 s on KLU | 276 to 308 | 9 |
-| checkerboard | 5 | 544 to 586 s on KLU with a 10 ns maximum step | 5,928 to 6,319 | 47 |
-| power | 1 | 185 s | 1,312 | 3 |
-| screen | 120 | 187 to 287 s CPU on KLU in the 118 runs that finished (20 corner runs 187 to 258 s, 98 mismatch runs 208 to 287 s); the two stopped runs 126 and 161 s | 3,593 to 4,144 in the runs that finished | 472 |
-| typical | 1 | 955 s CPU on KLU with a 1e12 ohm shunt | 10,099 | 16 |
+| hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s | two DC sweeps of 2 mV | 2 |
+| sensor | 10 | 7 to 9 s | 406 in the settling transient | 1 |
+| read | 10 | 52 to 64 s on KLU | 276 to 308 | 10 |
+| checkerboard | 5 | 729 to 787 s on KLU and Gear with a 10 ns maximum step | not printed | 64 |
+| power | 1 | 195 s | 1,312 | 3 |
+| screen | 120 | 222 to 298 s CPU on KLU in the 119 runs that finished (20 corner runs 222 to 275 s); the stopped run 123 s | 4,376 to 4,817 in the runs that finished | 509 |
+| typical | 1 | 889 s CPU on KLU with a 1e12 ohm shunt | 10,819 | 15 |
+| faults of the macro | tuning width (sensor, 10 runs) and read wordline driver (read, 10 runs) | 162 s wall | | about 12 |
+| read, extracted column | 10 | 46 to 62 s | | 9 |
 
-The whole `.ci/run` took 83 minutes on 8 cores (11:49:32 to 13:12:20 UTC), of which `signoff run` took 4,963 s of wall time and 33,222 s of user and 93 s of system CPU (555 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 85 % of the CPU. The typical run starts last (at 67 minutes into the signoff run) and runs alone for its last 13 minutes, so it sets the end of CI.
+The whole `.ci/run` took 93 minutes on 8 cores, of which `signoff run` took 5,543 s of wall time and 37,480 s of user and 106 s of system CPU (626 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 81 % of it. Against the CI run of 7ba8d24 (555 core-minutes, 83 minutes) the checkerboard grew by 17 core-minutes with Gear, the screen by 37 with the strobe's new corners (after the shorter search had taken off 9 to 14 %), and the drawn column's read bench and the two faults add about 21. The typical run started at 18:21:39, 73 minutes into the signoff run, and ran alone for most of its 15 minutes.
 
 ## Own layout rule script
 
