@@ -2,7 +2,6 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/akeleakscreen.toml
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 

@@ -56,12 +56,6 @@ SPACING_CASES = [
 ]
 
 
-@pytest.mark.parametrize("layer, width, space, run, expected", SPACING_CASES)
-def test_wide_line_spacing(tmp_path, layer, width, space, run, expected):
-    path = draw(tmp_path / "case.gds", beside(layer, width, space, run))
-    assert rules_of(path) == expected
-
-
 TEN_MICRON_CASES = [
     ("Metal1", 10.01, 0.59, 10.01, ["M1.f"]),
     ("Metal1", 10.01, 0.6, 10.01, []),
@@ -74,8 +68,8 @@ TEN_MICRON_CASES = [
 ]
 
 
-@pytest.mark.parametrize("layer, width, space, run, expected", TEN_MICRON_CASES)
-def test_ten_micron_spacing(tmp_path, layer, width, space, run, expected):
+@pytest.mark.parametrize("layer, width, space, run, expected", SPACING_CASES + TEN_MICRON_CASES)
+def test_wide_line_spacing(tmp_path, layer, width, space, run, expected):
     path = draw(tmp_path / "case.gds", beside(layer, width, space, run))
     assert rules_of(path) == expected
 
