@@ -171,7 +171,8 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - An input diode of W/L = 4 sat only 22 mV below the rail at 2 nA, ff, 125 C, and the log law collapsed. It is now 0.3/2 um behind a 1 um header.
 - Long NMOS diodes have a gate-source voltage near 0 at 2 nA, ff, 125 C, from the reverse short-channel effect. The diode stack uses 0.13 um devices in series.
 - The sensor was planned with two push-pull gain stages. Only the last diode stack sets the slope in a current-mode chain, and a stacked-PMOS second stage gave about 45 mV per doubling at 25 C against 46 to 53 mV for the single stage. The sensor is therefore one stage (four mirrors of the input diode into two stacked diode-connected NMOS, MNT tuning the slope through MN1's body effect). The second stage of the specification is listed in the pending list.
-- The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units are 15 segments of 0.3/10 um.
+- The mirror units lose their ratio to gate leakage (about 12 pA/um2 at 0.45 V at tt, 60 pA/um2 at ff, 125 C). 30 segments a unit read -4.7 % at tt and -16 % at ff, 125 C, so units were made 15 segments of 0.3/10 um.
+- Each unit was first 15 segments of 0.3/10 um, 165 devices in all, about 7 % of the screen bench's devices. A unit is now a 0.3/10 um segment at the drain over four of 0.3/35 um, the same 150 um and 45 um2, so 55 devices. The mirror ratio reads 0.1005 to 0.1010 over the ten corner and temperature pairs, against 0.0998 to 0.1005 before, and five equal 0.3/30 um segments read 0.1010 to 0.1016. In 50 mismatch samples at fast, 125 C the ratio spans 0.09982 to 0.10254 (sigma 0.66 %, worst 2.5 % high), against 0.09844 to 0.10113 (sigma 0.64 %, worst 1.6 % low) before, inside the 3 % of the plan. The off leakage into SBUS at fast, 125 C is 1.006 nA against 0.968 nA (`signoff sim signoff/akeleakscreen.toml sensor`, schematic, the ten pairs and `--corner fast --at temp=125 --samples 50`). On the first 0.3 ms of the screen bench at tt, 25 C (ngspice on copies of one signoff deck, side by side) the shorter mirror took 83.5 s and 5,466 Newton iterations against 90.0 s and 5,708, 7 % less.
 - The mirror leaks 0.21 nA into SBUS at ICAL = 0, ff, 125 C, because long NMOS are near threshold at zero gate voltage.
 - The sensor bench reports 0.968 nA of off leakage into SBUS at fast, 125 C (`signoff sim ... sensor --corner fast --at temp=125`, schematic), over the 0.5 nA that the plan gave the switches. The mirror carries 0.210 nA of it (the current of the meter `vmira` in the same run) and the 16 switches the other 0.758 nA, about 47 pA each. It is carried in the screen's error budget rather than cut, because nearly all of it is common to every column. Whichever column is selected, 15 switches are off, so two columns' totals differ by one switch's leakage less another's, under 0.1 nA. The mirror's 0.210 nA flows while the columns are strobed but not during the searches, where the mirror carries ICAL, so every judged column reads up to 0.21 nA high. That is a systematic 0.21 nA against the 8 nA margin of a healthy column, and it adds to the defect's 16 nA.
 - The StrongARM takes about 3.6 fC from each input as it strobes, and SOUT is driven through megohms. On the sensor and latch alone, with 40 nA into SBUS, a strobe pulled SOUT down by 123 mV at tt, 25 C and by 60 mV at ff, 125 C, and the search found the kicked level. A 2 pF MIM capacitor (36 by 36 um) on SOUT holds the dip to 1.8 mV at tt, 25 C (0.94 pF gave 3.6 mV). The settling from a bitline at VDD grew from 0.48 to 5.9 us to 10.2 to 62.2 us, worst at slow, 125 C (sensor bench, `signoff sim ... sensor`), inside the 100 us dwell. A push-pull output stage would hold SOUT without slowing it, but it is not built (see Sensor gain stages).
