@@ -391,6 +391,10 @@ The strobe then took the corners of "NaN after an oversized step" (every 0.5 ns 
 
 Saved timepoint by timepoint (tt, 25 C, with the slow step pulses and the three corners of before), a search strobe costs about 100 timepoints and a column strobe 77: 5 in the rising edge, 24 to 32 from its end to 20 ns while the latch decides, 3 to 10 up to the read corner, 6 to 7 up to the fall, 8 in the fall, 18 to 22 in the microsecond after it while SOUT and the latch recover, and 25 over the step pulse and the return to the 20 us step (6 where no step pulse follows). Near 75 timepoints a strobe was therefore the floor of that timing, about 2,700 for 36 strobes, or about 160 s of CPU at the 60 ms that a timepoint of 2,250 devices costs. 120 runs of that are about 320 core-minutes, more than the whole budget of 240, and the corners that keep the latch's steps short raise a strobe to about 125 timepoints. The budget therefore cannot be met by the screen's timing alone. Meeting it needs fewer strobes than the search's error budget now allows, fewer devices in the screen bench, or a cheaper device evaluation, and none of these has been tried.
 
+The fifth attempt cut devices instead of timepoints. The calibration mirror went from 165 to 55 devices (see "Sensor"), which took 7 % of the CPU of the first 0.3 ms of a screen run at tt, 25 C. Of the remaining 2,350 devices of the screen bench, 2,048 are the 16 columns' bitcells, which are the circuit that the screen measures, so no further cut of that size is left.
+
+Measured on the first 0.3 ms of a screen run at tt, 25 C with the new mirror (`rusage` in ngspice on a copy of its signoff deck), 92 % of the CPU is device evaluation, 12.3 ms for each Newton iteration of the 2,350 devices, with 3.75 iterations for each accepted timepoint. At the 75 timepoints of a strobe that were the floor of the timings tried, 36 strobes cost about 2,700 timepoints and 125 s, and the 120 screen runs about 250 core-minutes. Add the 117 core-minutes of the other benches in the CI run of 7b1f899 and the whole `signoff run` needs at least 367 core-minutes with the circuit as it stands, against the 240 of the budget. The budget therefore cannot be met without fewer strobes than the search's error budget allows (9 strobes over the supply give 1.3 mV steps, 0.53 nA at fast, 125 C, against the 0.35 nA of the plan) or a cheaper device model than the kit's PSP, and it stays unmet with its figure in the pending list.
+
 ## CPU by bench
 
 One run on one core (schematic, the read column's read bench extracted), from the CI run of this design (`.ci/run` on a clean clone of 7b1f899, empty HOME, 8 cores, nothing else running, 17:08:27 to 18:41:03 UTC). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores. The machine runs eight simulations at once, so timepoints compare better than seconds.
