@@ -13,7 +13,7 @@ CORNERS := tt slow fast sf fs
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-STIMULUS := $(addprefix benches/stimulus/,read.inc read_extracted.inc checkerboard.inc power.inc typical.inc screen.inc)
+STIMULUS := $(addprefix benches/stimulus/,read.inc checkerboard.inc power.inc typical.inc screen.inc)
 
 .PHONY: all netlist stimulus schematics test typ corners screen spread-study rules layout extract model-check check-args clean
 
@@ -21,8 +21,9 @@ all: netlist
 
 netlist: $(NETLISTS) build/column/read_column.spice
 
-# the read column with its leaf cells, for LVS against the drawing. the wire estimates stay in
-# spice/read_column.spice for the schematic benches, which instantiate read_column directly
+# the read column with its leaf cells, for LVS against the drawing and as the schematic of the
+# drawn column. the wire estimates stay in spice/read_column.spice for the toggle bench of
+# benches/studies.toml, which still simulates the column as a schematic
 COLUMN_CELLS := bitcell precharge read_sense column_switch
 build/column/read_column.spice: spice/read_column.spice $(addprefix build/spice/,$(addsuffix .spice,$(COLUMN_CELLS)))
 	@mkdir -p $(@D)
@@ -56,14 +57,14 @@ check-args:
 	@echo '$(COLUMN)' | grep -Eqx '[0-9]|1[0-5]' \
 		|| { echo "defect column '$(COLUMN)' is not a column from 0 to 15" >&2; exit 2; }
 
-typ: netlist
+typ: netlist build/layout/read_column.gds
 	signoff sim $(CONFIG) typical --corner tt
 
-corners: check-args netlist
+corners: check-args netlist build/layout/read_column.gds
 	signoff sim $(CONFIG) checkerboard --corner $(CORNER) --at temp=$(TEMP)
 	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --samples 0
 
-screen: check-args netlist
+screen: check-args netlist build/layout/read_column.gds
 	signoff sim $(CONFIG) screen --corner $(CORNER) --at temp=$(TEMP) --at idef=$(IDEF) --at defect_column=$(COLUMN) --samples 0
 
 # column leakage spread from operating points, outside CI (study/spread.toml is not in signoff/)

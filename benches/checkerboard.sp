@@ -1,5 +1,4 @@
 checkerboard and its inverse at 200 MHz, then other words and a 1 MHz read
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/akeleakscreen.spice
 .include $ROOT/benches/stimulus/checkerboard.inc
 

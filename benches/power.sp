@@ -1,5 +1,4 @@
 power at 200 MHz, alternating writes and reads of a checkerboard
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/akeleakscreen.spice
 .include $ROOT/benches/stimulus/power.inc
 

@@ -7,5 +7,5 @@ read access of the far word, both data values, on the extracted read column
 .include $ROOT/build/spice/leak_sensor.spice
 .include $ROOT/build/spice/strongarm.spice
 .include $ROOT/benches/read_path.inc
-.include $ROOT/benches/stimulus/read_extracted.inc
+.include $ROOT/benches/stimulus/read.inc
 .end

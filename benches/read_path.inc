@@ -1,4 +1,3 @@
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/akeleakscreen.spice
 
 Vdd vdd 0 {vdd}

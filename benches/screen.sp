@@ -1,5 +1,4 @@
 leakage screen: two calibrations and sixteen strobes
-.include $ROOT/spice/read_column.spice
 .include $ROOT/benches/stimulus/screen.inc
 
 * the blocks that act in test mode, under the instance names of the macro. the bench plays

@@ -1,5 +1,4 @@
 * leakage sensor transfer, mirror ratio, off leakage and settling
-.include $ROOT/spice/read_column.spice
 
 vsupply vdd 0 {vdd}
 vtm tm_tester 0 {vdd}
@@ -81,14 +80,14 @@ cvtha vtha 0 1p
 cvth vth 0 1p
 
 * every cell holds the value that opens its read stack
-.ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb1.q)={vdd} v(xcol.xb1.qb)=0
-.ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0 v(xcol.xb3.q)={vdd} v(xcol.xb3.qb)=0
-.ic v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0 v(xcol.xb5.q)={vdd} v(xcol.xb5.qb)=0
-.ic v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0 v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0
-.ic v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0 v(xcol.xb9.q)={vdd} v(xcol.xb9.qb)=0
-.ic v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0 v(xcol.xb11.q)={vdd} v(xcol.xb11.qb)=0
-.ic v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0 v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0
-.ic v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0 v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0
+.ic v(xcol.xb0_q)={vdd} v(xcol.xb0_qb)=0 v(xcol.xb1_q)={vdd} v(xcol.xb1_qb)=0
+.ic v(xcol.xb2_q)={vdd} v(xcol.xb2_qb)=0 v(xcol.xb3_q)={vdd} v(xcol.xb3_qb)=0
+.ic v(xcol.xb4_q)={vdd} v(xcol.xb4_qb)=0 v(xcol.xb5_q)={vdd} v(xcol.xb5_qb)=0
+.ic v(xcol.xb6_q)={vdd} v(xcol.xb6_qb)=0 v(xcol.xb7_q)={vdd} v(xcol.xb7_qb)=0
+.ic v(xcol.xb8_q)={vdd} v(xcol.xb8_qb)=0 v(xcol.xb9_q)={vdd} v(xcol.xb9_qb)=0
+.ic v(xcol.xb10_q)={vdd} v(xcol.xb10_qb)=0 v(xcol.xb11_q)={vdd} v(xcol.xb11_qb)=0
+.ic v(xcol.xb12_q)={vdd} v(xcol.xb12_qb)=0 v(xcol.xb13_q)={vdd} v(xcol.xb13_qb)=0
+.ic v(xcol.xb14_q)={vdd} v(xcol.xb14_qb)=0 v(xcol.xb15_q)={vdd} v(xcol.xb15_qb)=0
 
 * latches start cleared
 .ic v(flag)=0 v(xsa.flagb)={vdd} v(flaga)=0 v(xsaa.flagb)={vdd}

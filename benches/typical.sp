@@ -1,5 +1,4 @@
 whole circuit at typical: checkerboard, opening value, then the screen
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/akeleakscreen.spice
 .include $ROOT/benches/stimulus/typical.inc
 

@@ -89,7 +89,7 @@ class Tester:
         return lines
 
 
-def array_state(words, instance="xdut", output_latches=True, sensor_bus=False, extracted=False):
+def array_state(words, instance="xdut", output_latches=True, sensor_bus=False):
     # output latches hold 0 and the flag latch is cleared, so nothing starts metastable
     lines = []
     if output_latches:
@@ -101,10 +101,10 @@ def array_state(words, instance="xdut", output_latches=True, sensor_bus=False, e
     if sensor_bus:
         lines.append(f".ic v({instance}.sbus)={{vdd}}")
 
-    # an extracted column is flat, so its cell xb3 with node q becomes the net xb3_q
+    # the benches simulate the extracted column, which is flat: its cell xb3 with node q is the net xb3_q
     for word, value in enumerate(words):
         for bit in range(BITS):
-            node = f"{instance}.xcol{bit}.xb{word}" + ("_" if extracted else ".")
+            node = f"{instance}.xcol{bit}.xb{word}_"
             one = (value >> bit) & 1
             lines.append(f".ic v({node}q)={'{vdd}' if one else 0} v({node}qb)={0 if one else '{vdd}'}")
     return lines
@@ -330,7 +330,6 @@ def bench_screen():
 
 BENCHES = {
     "read": bench_read,
-    "read_extracted": bench_read,
     "checkerboard": bench_checkerboard,
     "power": bench_power,
     "typical": bench_typical,
@@ -353,7 +352,7 @@ def write_bench(name, folder):
         lines += tester.pwl_sources()
         if name == "typical":
             lines += ScreenSchedule(tester.time + 0.5e-6).sources()
-        lines += array_state(state, sensor_bus=True, extracted=name.endswith("_extracted"))
+        lines += array_state(state, sensor_bus=True)
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -30,7 +30,7 @@ Every block is a transistor-level schematic simulated in ngspice 45. One read co
 
 ## Results
 
-All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. Every figure comes from the `signoff run` that `.ci/run` made on a clean clone of 7b1f899, which CI repeats on each landing.
+All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. Every figure comes from the `signoff run` that `.ci/run` made on a clean clone of 7b1f899, which CI repeats on each landing. That run simulated the read column as a schematic in the macro's benches. The macro's benches now simulate the extracted column, and their figures at one corner each are in the design notes (Drawn read column).
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |

@@ -125,7 +125,7 @@ Every cell is an instance of one bitcell, and the sixteen read stacks are drawn 
 | PCH, SEL | Metal1 | the gate contacts of the precharge and switch inverters |
 | RD | Metal1 | between the read sense PMOS and NMOS |
 
-The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice` without its three wire estimates (CRBL, CWBL, CWBLB), which `make netlist` strips. The estimates stay in `spice/read_column.spice`, because the screen and sensor benches instantiate read_column directly and reach its inner nodes (xdut.xcol0.rbl, xcol.xb0.q), so a wrapper level or the macro level would rename or drop them there. The macro's read bench gives 0.62397 and 0.64656 ns at tt, -40 and 125 C, with and without this change (`signoff sim signoff/akeleakscreen.toml read --corner tt`, schematic).
+The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice` without its three wire estimates (CRBL, CWBL, CWBLB), which `make netlist` strips. It serves as the column's schematic in both configurations. The estimates stay in `spice/read_column.spice` only for the toggle bench of `benches/studies.toml`, which still simulates the column as a schematic. Stripping them left the macro's read bench at 0.62397 and 0.64656 ns at tt, -40 and 125 C (`signoff sim signoff/akeleakscreen.toml read --corner tt`, schematic, before the macro took the drawn column).
 
 | Check | Result | Run |
 | --- | --- | --- |
@@ -135,7 +135,7 @@ The LVS schematic (`build/column/read_column.spice`) is `spice/read_column.spice
 | Planted fault, RBL strap at 0.40 um | caught by M2.e at (9.6, -3.3) | `signoff run signoff/read_column.toml --only faults`, 39 s wall, and 10 s in a later run with the patch regenerated |
 | read_access row, every corner at -40 and 125 C | met, 0.475 to 1.270 ns (stretch 2.0 ns met too) | `signoff run signoff/read_column.toml --only spec -j 2`, 279 s wall and 552 s of CPU for the ten runs |
 
-The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on the extracted column (`benches/read_extracted.sp`) runs the macro's read path with the decoder, control and latches as schematics, and its stimulus (`benches/stimulus/read_extracted.inc`) names the array nodes as the flat netlist does (xdut.xcol0.xb15_q). signoff renames xdut.x1.n to xdut.x1_n only under the deck's own instance of an extracted cell, and here the column sits one level down in the macro.
+The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on the extracted column (`benches/read_extracted.sp`) runs the macro's read path with the decoder, control and latches as schematics, and shares its stimulus (`benches/stimulus/read.inc`) with the macro's read bench. The stimulus names the array nodes as the flat netlist does (xdut.xcol0.xb15_q). signoff renames xdut.x1.n to xdut.x1_n only under the deck's own instance of an extracted cell, and here the column sits one level down in the macro.
 
 | Corner | Temperature | Schematic | Extracted |
 | --- | --- | --- | --- |
@@ -150,7 +150,7 @@ The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on
 | fs | -40 C | 0.504 ns | 0.577 ns |
 | fs | 125 C | 0.551 ns | 0.634 ns |
 
-The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` (schematic) and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`).
+The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` while that configuration still simulated the column as a schematic and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`).
 
 ## Simulation cost
 
