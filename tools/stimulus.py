@@ -101,7 +101,7 @@ def array_state(words, instance="xdut", output_latches=True, sensor_bus=False):
     if sensor_bus:
         lines.append(f".ic v({instance}.sbus)={{vdd}}")
 
-    # the benches simulate the extracted column, which is flat: its cell xb3 with node q is the net xb3_q
+    # the column is extracted and flat, so the node q of its cell xb3 is the net xb3_q
     for word, value in enumerate(words):
         for bit in range(BITS):
             node = f"{instance}.xcol{bit}.xb{word}_"

@@ -152,6 +152,40 @@ The estimates were 7 fF on RBL and 6 fF on each write bitline. The read bench on
 
 The figures are the worst clock-to-Q of both data values at the far word, from `signoff sim signoff/akeleakscreen.toml read --corner X` while that configuration still simulated the column as a schematic and `signoff sim signoff/read_column.toml read --corner X` (extracted), one core each with two runs at once beside other work on the machine. The extracted column is 0.05 to 0.17 ns slower, worst at slow, -40 C, and meets the 2.0 ns stretch at every corner. A corner's two runs took 107 to 136 s of CPU on the extracted column and 98 to 110 s on the schematic (slow, fast, sf and fs, timed around `signoff sim`).
 
+### Macro benches on the drawn column
+
+The models configuration takes the drawn column too. Its `[[cell]]` entry for read_column names the layout and the LVS schematic, so every macro bench simulates the capacitance-only extraction and no deck of that configuration includes `spice/read_column.spice`. The column's own wire estimates go with the schematic. The estimates outside the column stay, in `spice/akeleakscreen.spice` (rows, PCH, WEN, REN, SBUS) and in the screen bench's `screen_core`. Note that the row estimates were sized for columns 2.6 um wide, while the drawn column is 10.8 um wide and its extraction already holds 1.35 to 1.40 fF of each read wordline and 1.95 fF of each write wordline.
+
+The benches name the column's inner nets as the flat netlist does (xcol.xb0_q in the sensor and kick benches, xdut.xcol0.xb0_q in the stimulus that `tools/stimulus.py` writes). RBL keeps its name (xdut.xcol0.rbl). ngspice warns of an `.ic` or `.nodeset` on a node that does not exist and ignores it, and signoff voids a run on the `.ic` warning. None of the runs below printed either warning. A `--schematic` run of these benches no longer finds the array nodes.
+
+Each bench was run once at tt with `signoff sim signoff/akeleakscreen.toml BENCH --corner tt -j 1` (typical through `make typ`), the screen with `--at temp=25 --at defect_column=0 --samples 0`, at most two simulations at once on the shared machine. The schematic column comes from the same commands on an exported copy of the commit before this change (c88a4e2), except for typical, whose schematic figures are those of the CI run of 7b1f899. CPU is the user time of `signoff sim`, and for the screen and typical also the analysis time and timepoints that ngspice printed. The hold and write margin benches simulate one bitcell and no column, so they did not change.
+
+| Bench | Point | Schematic | Extracted | CPU, schematic | CPU, extracted |
+| --- | --- | --- | --- | --- | --- |
+| sensor | 25 and 125 C | slope 51.288 and 66.086 mV, settling 31.83 and 38.45 us | slope 51.288 and 66.085 mV, settling 28.33 and 38.16 us | 20.7 s | 16.8 s |
+| read | -40 and 125 C | 0.62397 and 0.64656 ns | 0.72571 and 0.74584 ns | 122.2 s | 121.9 s |
+| screen | 25 C, defect on column 0 | 0 wrong flags, 16 read, thresholds 0.72477 and 0.64394 V | the same | 254.0 s (250.7 s analysis, 4,543 timepoints) | 260.1 s (259.7 s, 4,519) |
+| hold | 1.08 V, -40 and 125 C, 50 samples each | 388.71 mV lowest | the same | 38.6 s | 40.6 s |
+| kick | 25 C | 0.846 mV at the decision, 1.558 mV at most | 0.871 and 1.619 mV | 40.4 s | 42.6 s |
+| write_margin | 25 C | 413.06 mV | the same | 1.3 s | 1.3 s |
+| checkerboard | 25 C | 0 of 784 bits wrong | 0 of 784 | 717.6 s | 719.3 s |
+| power | 25 C, 200 MHz | 0.3267 mW | 0.3445 mW | 202.3 s | 269.6 s |
+| typical | 25 C | 0 of 512 bits, 0 of 16 flags, 16 read | the same | 889 s (10,819 timepoints, CI) | 924.5 s (926.4 s analysis, 10,662 timepoints) |
+
+The extracted column reads 0.10 ns slower, as on the column's own configuration, and the screen searches the same thresholds to the last step. The sensor settles 3.5 us sooner at 25 C and 0.3 us sooner at 125 C. The cause was not looked into. The extracted column draws 5.4 % more power, and its extraction holds capacitance on every inner net that the estimates left out. The sensor bench took 19 % less CPU on the extracted column and the power bench 33 % more, and every other bench stayed within 6 % of the schematic's.
+
+The make targets run on the extracted column as well:
+
+| Command | Result | CPU |
+| --- | --- | --- |
+| `make screen` (tt, 25 C, defect on column 9) | 0 wrong flags, 16 read, thresholds 0.64395 and 0.64394 V | 271.0 s (267.3 s analysis, 4,540 timepoints) |
+| `make corners CORNER=fast TEMP=125`, checkerboard | 0 of 784 bits wrong | about 743 s |
+| same, screen with the defect on column 0 | 0 wrong flags, 16 read, thresholds 0.46346 and 0.42475 V | 260.9 s analysis, 4,703 timepoints |
+| same, screen with the defect on column 9 | 0 wrong flags, 16 read, thresholds 0.42474 and 0.42475 V | 262.2 s analysis, 4,724 timepoints |
+| `make typ` | the typical run of the table above | |
+
+`make corners` took 1,266 s of user CPU in all, with its two screen runs at once. The checkerboard's share is that total less the two screens' analysis times.
+
 ## Simulation cost
 
 An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device and Newton iteration, with two iterations per timepoint, and 16 s to parse, expand and solve its operating point. Ten cycles of alternating writes and reads of that array took 530 timepoints and 52 s, so a switching cycle costs about 53 timepoints but four times the CPU of an idle one.
