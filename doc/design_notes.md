@@ -172,7 +172,7 @@ Each bench was run once at tt with `signoff sim signoff/akeleakscreen.toml BENCH
 | power | 25 C, 200 MHz | 0.3267 mW | 0.3445 mW | 202.3 s | 269.6 s |
 | typical | 25 C | 0 of 512 bits, 0 of 16 flags, 16 read | the same | 889 s (10,819 timepoints, CI) | 924.5 s (926.4 s analysis, 10,662 timepoints) |
 
-The extracted column reads 0.10 ns slower, as on the column's own configuration, and the screen searches the same thresholds to the last step. The sensor settles 3.5 us sooner at 25 C and 0.3 us sooner at 125 C. The cause was not looked into. The extracted column draws 5.4 % more power, and its extraction holds capacitance on every inner net that the estimates left out. The sensor bench took 19 % less CPU on the extracted column and the power bench 33 % more, and every other bench stayed within 6 % of the schematic's.
+The extracted column reads 0.10 ns slower, as on the column's own configuration, and the screen searches the same thresholds to the last step. The sensor settles 3.5 us sooner at 25 C and 0.3 us sooner at 125 C. At 25 C SOUT falls 0.5 mV less after the switch closes (0.53892 V against 0.53843 V at 12 us, 0.54366 V at the end), so it enters the 1 mV band sooner. Why it falls less was not looked into. The extracted column draws 5.4 % more power, and its extraction holds capacitance on every inner net that the estimates left out. The sensor bench took 19 % less CPU on the extracted column and the power bench 33 % more, and every other bench stayed within 6 % of the schematic's.
 
 The make targets run on the extracted column as well:
 
