@@ -42,7 +42,6 @@ CRD12 RD12 VSS 3f
 CRD13 RD13 VSS 3f
 CRD14 RD14 VSS 3f
 CRD15 RD15 VSS 3f
-CPCH PCH VSS 8f
 CSBUS SBUS VSS 10f
 .ends screen_core
 

@@ -67,40 +67,8 @@ XCAL ICAL SBUS VSS cal_mirror
 XSNS SBUS SOUT TM VDD VDD VSS leak_sensor
 XSA SOUT VTH STB FLAG VDD VSS strongarm
 
-* wire estimates: rows and control lines cross 16 columns of 2.6 um on Metal1/Metal3 at 0.2 fF/um
-CRWL0 RWL0 VSS 8f
-CRWL1 RWL1 VSS 8f
-CRWL2 RWL2 VSS 8f
-CRWL3 RWL3 VSS 8f
-CRWL4 RWL4 VSS 8f
-CRWL5 RWL5 VSS 8f
-CRWL6 RWL6 VSS 8f
-CRWL7 RWL7 VSS 8f
-CRWL8 RWL8 VSS 8f
-CRWL9 RWL9 VSS 8f
-CRWL10 RWL10 VSS 8f
-CRWL11 RWL11 VSS 8f
-CRWL12 RWL12 VSS 8f
-CRWL13 RWL13 VSS 8f
-CRWL14 RWL14 VSS 8f
-CRWL15 RWL15 VSS 8f
-CWWL0 WWL0 VSS 8f
-CWWL1 WWL1 VSS 8f
-CWWL2 WWL2 VSS 8f
-CWWL3 WWL3 VSS 8f
-CWWL4 WWL4 VSS 8f
-CWWL5 WWL5 VSS 8f
-CWWL6 WWL6 VSS 8f
-CWWL7 WWL7 VSS 8f
-CWWL8 WWL8 VSS 8f
-CWWL9 WWL9 VSS 8f
-CWWL10 WWL10 VSS 8f
-CWWL11 WWL11 VSS 8f
-CWWL12 WWL12 VSS 8f
-CWWL13 WWL13 VSS 8f
-CWWL14 WWL14 VSS 8f
-CWWL15 WWL15 VSS 8f
-CPCH PCH VSS 8f
+* wire estimates outside the drawn column, whose extraction holds the rows and PCH: enables across
+* 16 write drivers and data latches, and SBUS to the sensor
 CWEN WEN VSS 8f
 CREN REN VSS 8f
 CSBUS SBUS VSS 10f
