@@ -154,7 +154,7 @@ The figures are the worst clock-to-Q of both data values at the far word, from `
 
 ### Macro benches on the drawn column
 
-The models configuration takes the drawn column too. Its `[[cell]]` entry for read_column names the layout and the LVS schematic, so every macro bench simulates the capacitance-only extraction and no deck of that configuration includes `spice/read_column.spice`. The column's own wire estimates go with the schematic. The row and PCH estimates of `spice/akeleakscreen.spice` (8 fF a line, sized for 16 columns of 2.6 um) and PCH's in the screen bench's `screen_core` went as well, because those lines cross every drawn column and its extraction holds 1.35 to 1.40 fF of each read wordline and 1.95 fF of each write wordline a column. The estimates of WEN, REN and SBUS, which run outside the column, stay. The runs in the table below were made with the row estimates still in place.
+The models configuration takes the drawn column too. Its `[[cell]]` entry for read_column names the layout and the LVS schematic, so every macro bench simulates the capacitance-only extraction and no deck of that configuration includes `spice/read_column.spice`. The column's own wire estimates go with the schematic. The row and PCH estimates of `spice/akeleakscreen.spice` (8 fF a line, sized for 16 columns of 2.6 um) and PCH's in the screen bench's `screen_core` went as well, because those lines cross every drawn column and its extraction holds 1.35 to 1.40 fF of each read wordline and 1.95 fF of each write wordline a column. The estimates of WEN, REN and SBUS, which run outside the column, stay. The runs in the table below were made with the row estimates still in place. Without them the read bench gives 0.6896 and 0.7204 ns at tt, -40 and 125 C, and 1.2371 and 1.1471 ns at slow (`signoff sim signoff/akeleakscreen.toml read --corner tt,slow`, extracted column).
 
 The benches name the column's inner nets as the flat netlist does (xcol.xb0_q in the sensor and kick benches, xdut.xcol0.xb0_q in the stimulus that `tools/stimulus.py` writes). RBL keeps its name (xdut.xcol0.rbl). ngspice warns of an `.ic` or `.nodeset` on a node that does not exist and ignores it, and signoff voids a run on the `.ic` warning. None of the runs below printed either warning. A `--schematic` run of these benches no longer finds the array nodes.
 
