@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(addprefix benches/stimulus/,read.inc read_extracted.inc checkerboard.inc power.inc typical.inc screen.inc)
 
-.PHONY: all netlist stimulus schematics test typ corners screen spread-study rules layout extract model-check check-args clean
+.PHONY: all netlist stimulus schematics test typ corners screen spread-study bias-study rules layout extract model-check check-args clean
 
 all: netlist
 
@@ -79,6 +79,18 @@ spread-study: netlist
 	signoff sim study/spread.toml offswitch --corner fast --at temp=125 --samples 20 --out $(STUDY_OUT)/offswitch -j 2
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_125
 	$(PYTHON) study/spread.py $(STUDY_OUT)/fast_25
+
+# second bitline-bias proposal: scratch decks of the new front end, outside CI (study/bias.toml)
+bias-study: netlist
+	$(PYTHON) study/gen_level.py study/level.sp
+	signoff sim study/bias.toml frontend --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/frontend -j 2
+	signoff sim study/bias.toml frontend --corner slow,sf --at temp=-40 --out $(STUDY_OUT)/frontend_cold -j 2
+	signoff sim study/bias.toml frontend --corner fast --at temp=125 --out $(STUDY_OUT)/frontend_fast125 -j 1
+	signoff sim study/bias.toml frontend --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/frontend_samples -j 2
+	signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/settle -j 2
+	signoff sim study/bias.toml level --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/level_fast125 -j 2
+	$(PYTHON) study/settle.py $(STUDY_OUT)/settle
+	$(PYTHON) study/second.py $(STUDY_OUT)/level_fast125 $(STUDY_OUT)/frontend_fast125
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn column
 RULES_GDS ?= build/layout/read_column.gds

@@ -95,6 +95,141 @@ With all of it the study gives one sigma of 1.99 nA for the whole error of colum
 
 The change was reviewed before it was built and failed on ten cases, which are rows 31 to 40 of the review table. Three are serious. A bitline left at VDD no longer settles within the dwell once the mirror sinks on the sensor side, the mean of both thresholds turns a defect on a reference column plus one elsewhere into a coin toss, and with the systematic terms carried (toggle move, mirror off leakage, cascode loss) the margin is 2.8 to 3.2 sigma, not 4. The change is therefore not built, and `screen_mismatch` stays in the pending list. A next design needs a bias driver that sinks and sources, a selection that holds the new bitline on that driver before its switch closes, a fallback from the mean to the lower threshold when the two disagree, and a toggle move within a run of about 1 mV at SOUT. The toggle bench puts the share of the previous decision at 0.19 mV without mismatch and up to 4.94 mV in four mismatch samples at fast, 125 C (see "Sensor gain stages").
 
+### Second proposal
+
+The second proposal holds the measured bitline near 0.28 V at fast, 125 C and keeps every idle bitline on a bias line that sources and sinks. It is a set of scratch decks in `study/` for review, and nothing of it is in `cells/` yet. The sensor, the latch and the bitcell are unchanged, and the calibration mirror stays where it is today, on SBUS.
+
+An NMOS cascode (MC) sits between SBUS and the sensor's input diode, whose node is now called SIN. Its gate, VCAS, comes from a reference branch in which a 0.15/100 um PMOS, switched on by TM, feeds a diode-connected copy of the cascode (MCR) stacked on a diode-connected 0.3/0.13 um NMOS (MLR, node VLEV). The cascode holds SBUS at VLEV plus the difference of the two devices' gate-source voltages, so SBUS falls by about nUT ln 2 for every doubling of the column current. The bias line BIAS is driven by a follower from VCAS that is 32 cascode widths wide, so that each idle column sees about the level that its own current would give on SBUS. Its current sink is a 0.15/0.13 um copy of MLR, and a copy ten MLR widths wide, behind two NMOS on TM and the delayed TM, sinks about ten times the reference current while the bias line is parked.
+
+Every column switch has two NMOS. The one from RBL to SBUS is driven by SEL, and the one from RBL to BIAS by an AOI21 whose output is TM and not (SEL and TMD). TMD is TM delayed by a copy of the reference current that charges a 20 by 20 um MIM capacitor, 3.8 to 11.1 us in the runs below. While TMD is low every bitline, the selected one and SBUS included, is held on the bias line and pulled from VDD by the parked sink. Later in test mode an idle bitline is never off the bias line, so a newly selected bitline starts within about 40 to 130 mV of its own level, and above it. It then discharges through its own current, which keeps the sensor's input approaching its final current from below as today. The new nodes get power-down states through PMOS pull-downs gated by TM (SBUS, BIAS, SIN) and NMOS gated by TMB (VCAS, VLEV).
+
+| Block | Change | MOS devices |
+| --- | --- | --- |
+| leak_sensor | none, its input diode now sits behind the cascode | 16, unchanged |
+| bitline bias (new) | cascode 0.5/0.13 um, reference branch, bias-line follower 16/0.13 um, sinks of 0.15/0.13 and 3/0.13 um, park delay with a 20 by 20 um MIM, five power-down devices | 22 and one MIM |
+| column_switch | NMOS 0.3/0.13 um RBL to SBUS on SEL, NMOS 0.3/0.13 um RBL to BIAS on the AOI21, TM inverter, in place of the PMOS T-switch | 10 a column, 5 before |
+| cal_mirror | none, output on SBUS | 165, unchanged |
+| precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | unchanged count |
+| tester procedure | columns 2 to 15 judged against the mean of thresholds A and B while they lie within 36 mV of each other, and otherwise against the lower one, with the reference that gave the higher one flagged | none |
+
+The change adds 102 MOS devices and one MIM capacitor, about 4.5 % of the 2,250 devices of the screen bench. It adds no tester edge to a screen run and one internal edge (TMD) after TM rises, so the screen bench should cost about 4.5 % more CPU, 23 core-minutes of the 509 that its 120 runs took in the CI run of 7b1f899. That is an estimate from the device count, because the screen bench has not been run with the change. Sharing one TM inverter among the switches would save 32 devices, and was not simulated.
+
+#### Levels and headroom
+
+Operating points of the front end with the column standing as a current sink behind its selected switch, fifteen idle switches on the bias line and a read sense of an idle column at the bias level (`signoff sim study/bias.toml frontend --corner tt,slow,fast,sf,fs --at temp=25,125`, and `--corner slow,sf --at temp=-40`, schematic scratch deck, kit models, no mismatch). BIAS is given at the 205 nA that fifteen columns draw at fast, 125 C. The mirror's ratio is taken with 80 nA at its pin and a 12.7 nA column, at the SBUS level that this gives.
+
+| Corner | SBUS at 2, 12.7 and 64 nA (mV) | BIAS, load 205 nA (mV) | SIN (mV) | Mirror ratio error | SBUS with 8 nA more (mV) | Read sense at BIAS (uA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| fast, 125 C | 355, 282, 214 | 347 | 1129 | -2.05 % | 263 | 1.05 |
+| fast, 25 C | 425, 365, 311 | 429 | 1048 | -1.36 % | 349 | 1.13 |
+| fs, 125 C | 367, 293, 225 | 369 | 1036 | -1.56 % | 273 | 0.90 |
+| fs, 25 C | 438, 378, 324 | 454 | 956 | -0.90 % | 362 | 0.98 |
+| tt, 125 C | 378, 304, 237 | 388 | 945 | -1.16 % | 284 | 0.72 |
+| tt, 25 C | 444, 385, 332 | 469 | 864 | -0.61 % | 370 | 0.74 |
+| sf, 125 C | 386, 314, 248 | 403 | 857 | -0.85 % | 295 | 0.53 |
+| sf, 25 C | 445, 388, 336 | 478 | 776 | -0.43 % | 373 | 0.50 |
+| slow, 125 C | 391, 321, 257 | 421 | 768 | -0.65 % | 302 | 0.41 |
+| slow, 25 C | 451, 396, 346 | 496 | 688 | -0.32 % | 382 | 0.38 |
+| sf, -40 C | 474, 428, 385 | 516 | 737 | -0.30 % | 415 | 0.45 |
+| slow, -40 C | 480, 436, 395 | 533 | 650 | -0.22 % | 424 | 0.32 |
+
+The cascode keeps at least 210 mV across it at 12.7 nA (slow, -40 C), and the selected NMOS switch drops at most 2.2 mV at 64 nA. The bias line moves by 47 mV at fast, 125 C between a load of -6 nA and 205 nA, and stays above SBUS at a healthy column's current at every corner. The front end and the idle switches leave 0.20 nA of mirror off leakage and 0.09 nA from the idle switches and pull-downs in the sensor's input at fast, 125 C, and the reference branch and bias line draw 34 to 200 nA in test mode.
+
+Twenty mismatch samples of the same deck at fast, 125 C (`--samples 20`, signoff's fixed seeds) put SBUS at 234 to 334 mV for a 12.7 nA column (sigma 24 mV, common to every column of a sample), BIAS 37 to 83 mV above it, the mirror's ratio error at -1.5 to -4.9 % (mean -2.5 %), and the idle leakage into SIN at 0.06 to 0.12 nA.
+
+#### Settling
+
+Each settling run holds 16 read columns with their cells, the 0.6/0.2 um precharge, read sense and the proposed switch, the front end, the mirror with 20 nA at its pin (2 nA into SBUS) and the latch on SOUT (`signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, about 2,550 devices, `study/settle.py` for the figures). Precharge runs until 10 us with TM low, then TM and the select of column 0 rise together, so every bitline starts at VDD. Settling is counted from the select to SOUT within 1 mV of its level at 339.9 us, as in the sensor bench. The same sequence was run on the present front end (`powerup_present`, the present read column and PMOS T-switches, one column).
+
+| Corner | Park (us) | Idle bitline within 10 mV (us) | SBUS within 10 mV (us) | SOUT from TM rise (us) | Present front end from TM rise (us) | Bitline at VDD, sensor running (us) | Precharge as TM falls (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| fast, 125 C | 4.7 | 5.2 | 4.7 | 25.1 | 13.2 | 19.3 | 0.37 |
+| fast, 25 C | 3.8 | 3.9 | 4.2 | 136.0 | 123.0 | 63.4 | 0.31 |
+| fs, 125 C | 6.0 | 6.3 | 6.0 | 46.0 | 27.9 | 33.4 | 0.44 |
+| fs, 25 C | 4.7 | 4.9 | 5.0 | 177.2 | 171.3 | 69.9 | 0.36 |
+| tt, 125 C | 6.9 | 7.3 | 0.9 | 83.5 | 60.8 | 53.9 | 0.45 |
+| tt, 25 C | 5.5 | 5.7 | 5.7 | 200.5 | 196.1 | 67.0 | 0.39 |
+| sf, 125 C | 8.2 | 8.7 | 8.7 | 189.1 | 186.3 | 66.4 | 0.45 |
+| sf, 25 C | 6.7 | 7.0 | 1.3 | 222.7 | 217.6 | 60.9 | 0.41 |
+| slow, 125 C | 11.1 | 11.8 | 1.4 | 207.3 | 196.2 | 80.0 | 0.53 |
+| slow, 25 C | 9.1 | 9.6 | 9.1 | 263.2 | 255.4 | 61.1 | 0.48 |
+
+The bitline part is done within the park. Every idle bitline and SBUS sit within 10 mV of their final levels 0.9 to 11.8 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 25 to 263 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
+
+The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 20 to 79 us.
+
+#### Column changes
+
+A second deck steps the select through columns 0 (with 80 nA at the pin, as for a search), 1 (with a 16 nA defect source), 2 and 3, 100 us each (`switchover`, same corners). Columns 2 and 3 are identical, so the difference of SOUT at the ends of their dwells is what the defect column leaves behind.
+
+| Corner | Healthy column (nA) | Defect step at SOUT (mV) | Column after the defect, end of its dwell | Change in its last 10 us (mV) |
+| --- | --- | --- | --- | --- |
+| fast, 125 C | 12.3 | 78 | 0.0 mV, 0.00 nA | 0.0 |
+| fast, 25 C | 0.38 | 286 | +23.5 mV, +0.14 nA | -4.7 |
+| fs, 125 C | 6.6 | 116 | 0.0 mV, 0.00 nA | 0.0 |
+| fs, 25 C | 0.26 | 309 | +37.9 mV, +0.17 nA | -6.4 |
+| tt, 125 C | 2.6 | 184 | +0.3 mV, +0.01 nA | -0.2 |
+| tt, 25 C | 0.20 | 322 | +45.7 mV, +0.17 nA | -7.3 |
+| sf, 125 C | 0.38 | 335 | +35.6 mV, +0.19 nA | -6.6 |
+| sf, 25 C | 0.18 | 317 | +47.4 mV, +0.17 nA | -7.3 |
+| slow, 125 C | 0.36 | 335 | +41.6 mV, +0.22 nA | -7.1 |
+| slow, 25 C | 0.19 | 298 | +45.0 mV, +0.18 nA | -6.9 |
+
+Currents are read from SOUT through the frontend run's transfer at the same corner, extended below 2 nA at its slope from 2 to 4 nA. Where a healthy column leaks under 1 nA, SOUT falls from the defect's level through the sensor's NMOS stack at the column's own current, and the next column still reads 24 to 47 mV high at its strobe, under 0.25 nA at the sensor's slope there. It only raises the column after a defect, by 3 % of the margin. At fast and fs, 125 C, where the spread matters, nothing is left. This is the sensor's recovery and not the bitline's (SBUS is within 11 mV of its level), and the present front end was not run through the same sequence.
+
+#### Error budget at fast, 125 C
+
+Every column's current was taken at eleven bitline levels from 0.18 to 0.45 V in 20 mismatch samples (`signoff sim study/bias.toml level --corner fast --at temp=125 --samples 20`, schematic, 16 columns of the drawn bitcell with the 0.6/0.2 um precharge), and each column was then placed where its current and the cascode's SBUS level of the nominal front-end run agree (`study/second.py`). The threshold carries 8 nA times the mirror's ratio at the SBUS level of the calibration. The random terms are those of "Combined" at the sensor's 67 mV per doubling (4.5 mV/nA) near a healthy column plus 8 nA, with a search step of VDD/2048.
+
+| Term | Value |
+| --- | --- |
+| SBUS at a healthy column | 279 mV mean, 265 to 298 mV |
+| column mean, sigma | 13.62 nA, 1.63 nA |
+| column less one reference, less the mean of two | 2.31 nA, 2.00 nA |
+| search step, latch noise and mirror sigma together | 0.18 nA |
+| whole error, one reference and mean of two | 2.32 nA, 2.01 nA |
+| toggle move of 1 mV at SOUT (assumed) | 0.22 nA |
+| mirror ratio at 263 mV, nominal and worst of 20 samples | -0.16 nA, -0.39 nA |
+| mirror off leakage, during strobes only | 0.20 nA |
+| cascode loss on a 16 nA defect | 0.71 nA |
+| margin on the healthy side, on the defect side | 7.41 nA, 7.44 nA |
+| margin in sigma, columns 2 to 15 and columns 0 and 1 | 3.69, 3.20 |
+
+With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. On a normal model that is a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
+
+#### Judging with both thresholds
+
+The fallback was tried on draws of 16 columns from the 320 currents of the level runs, with the random terms of the table and the toggle move at its worse sign (20,000 draws a case, numpy seed 20, `study/second.py`, not a circuit run). A case counts as wrong when any flag differs from the defects placed.
+
+| Defects | Window 4 nA | Window 8 nA (36 mV at fast, 125 C) |
+| --- | --- | --- |
+| none | 8.4 % | 0.36 % |
+| column 9 | 8.1 % | 0.37 % |
+| column 0 | 0.97 % | 1.03 % |
+| columns 1 and 9 | 0.92 % | 0.99 % |
+| columns 0 and 9 | 1.04 % | 1.10 % |
+
+A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower threshold, because two healthy references differ by more than 4 nA that often. A window of 8 nA is only crossed by a defect on a reference, which moves its threshold by about 16 nA. With it every flag of the two-defect cases of row 32 of the review table is right in 99 % of runs, where the mean alone flagged column 9 in 46 % of draws, and what is left comes from healthy columns judged against one reference. A defect on both references is not caught, and the datasheet must say so.
+
+#### Review rows 31 to 40
+
+| Row | Answer | Run |
+| --- | --- | --- |
+| 31, settling from a bitline at VDD | every bitline is parked on the bias line when TM rises and an idle bitline never leaves it. In the sensor bench's sequence SOUT settles in 19.3 to 80.0 us. Counted from TM rise at 2 nA, SOUT's own start-up from 0 V exceeds the dwell at most corners, in the present front end too | `settle_powered`, `settle`, `powerup_present` |
+| 32, two defects | fallback to the lower threshold outside a 36 mV window | draws in `study/second.py` |
+| 33, margin | 3.69 sigma for columns 2 to 15 and 3.20 for columns 0 and 1 with every systematic term carried, still short of 4 | `level` with `study/second.py` |
+| 34, bias driver | follower and sink, -6 to 205 nA within 47 mV, start-up of 15 bitlines at VDD within the park. It is a follower without a feedback loop, and no AC run was made | `frontend`, `settle` |
+| 35, floating nodes | power-down states: VCAS and VLEV at VSS, SBUS 84 to 281 mV, BIAS 150 to 353 mV, SIN 231 to 304 mV, TMD at VSS, and the block's operating point converges at slow and sf, -40 C. The whole macro's operating point at slow, -40 C was not run | `frontend` with TM low |
+| 36, defects that fall with the bitline level | a 16 nA source loses 0.71 nA to the lower level, carried above. The datasheet must define the defect at the measured level (about 250 mV for a defect column at fast, 125 C). No resistive defect was run | `level` with `study/second.py` |
+| 37, SBUS level | 279 mV mean at a healthy column, spread quoted at that level | `frontend`, `level` |
+| 38, off leakage copy | idle switches tied to the bias line, 0.09 nA into the sensor at fast, 125 C | `frontend` |
+| 39, read sense current | 0.32 to 1.13 uA a column at the bias level, up to 18 uA for 16 columns. Not gated, and the datasheet must state it | `frontend` |
+| 40, leaving test mode | RBL from the bias level to 95 % of VDD in 0.31 to 0.53 ns after PCH rises, worst at slow, 125 C, so a setup of 1 ns from TM low to the first access holds | `settle`, TM falling at 340 us |
+
+#### Not run
+
+The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV. The error budget exists only at fast, 125 C, the level runs only there, and the settling and column-change decks only without mismatch. The bias line's stability was not shown by an AC run, the whole macro's operating point at slow, -40 C was not tried, no resistive defect was simulated, and the read sense was not gated. `make bias-study` repeats every run above.
+
 ## Read sense trip point
 
 The first read sense had a wide NMOS under a narrow PMOS and tripped at 0.42 of VDD. That is the wrong way round for a high trip point. A 2 um PMOS over two 0.15 um NMOS in series now trips at 0.56 (ss, 1.08 V, -40 C) to 0.66 (ff, 1.32 V, 125 C) of VDD. The architecture asks for 0.6 to 0.75, which the slow corner misses by 0.04. A wider PMOS (3 um) gains only 0.01 at ss and adds load on RBL. The read path still meets its budget at ss, because the column gives RD 0.37 ns after RWL (see below).
