@@ -87,9 +87,12 @@ bias-study: netlist
 	signoff sim study/bias.toml frontend --corner slow,sf --at temp=-40 --out $(STUDY_OUT)/frontend_cold -j 2
 	signoff sim study/bias.toml frontend --corner fast --at temp=125 --out $(STUDY_OUT)/frontend_fast125 -j 1
 	signoff sim study/bias.toml frontend --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/frontend_samples -j 2
-	signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/settle -j 2
+	signoff sim study/bias.toml biasstep --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/biasstep -j 2
 	signoff sim study/bias.toml level --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/level_fast125 -j 2
-	$(PYTHON) study/settle.py $(STUDY_OUT)/settle
+	signoff sim study/bias.toml settle settle_powered switchover powerup_present --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/settle -j 2
+	signoff sim study/bias.toml settle_powered --corner slow,fast --at temp=125 --samples 4 --out $(STUDY_OUT)/settle_samples -j 2
+	$(PYTHON) study/settle.py $(STUDY_OUT)/settle/spec/settle $(STUDY_OUT)/settle/spec/switchover $(STUDY_OUT)/settle/spec/powerup_present
+	$(PYTHON) study/settle.py --sout-only $(STUDY_OUT)/settle/spec/settle_powered $(STUDY_OUT)/settle_samples
 	$(PYTHON) study/second.py $(STUDY_OUT)/level_fast125 $(STUDY_OUT)/frontend_fast125
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn column

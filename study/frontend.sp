@@ -34,6 +34,9 @@ xsel13 0 vdd tm bias sbus bias vdd 0 study_column_switch
 xsel14 0 vdd tm bias sbus bias vdd 0 study_column_switch
 xsel15 0 vdd tm bias sbus bias vdd 0 study_column_switch
 
+* resistive defect, open until the case below
+rdefect rbl 0 1e15
+
 * unselected columns' net current into the bias line
 iload bias 0 0
 
@@ -111,6 +114,15 @@ let mirror_off_na = i(vmirror)*1e9
 let other_off_na = -i(vsensor)*1e9 - 12.7 - mirror_off_na
 echo "mirror_off_na = $&mirror_off_na"
 echo "other_off_na = $&other_off_na"
+
+* resistive defect of 0.25 V / 16 nA beside a 12.7 nA column
+alter rdefect = 15.625e6
+op
+let resistive_na = v(rbl)/15.625e6*1e9
+let resistive_sbus_mv = v(sbus)*1e3
+echo "resistive_na = $&resistive_na"
+echo "resistive_sbus_mv = $&resistive_sbus_mv"
+alter rdefect = 1e15
 
 * power-down states with tm low
 alter vtm dc = 0

@@ -49,6 +49,20 @@ def sout_settle(path, end):
             "sout_end_mv": float(np.interp(end, time, sout)) * 1e3}
 
 
+def steps(path):
+    """Time from each load step of study/biasstep.sp to within 1 mV of the level 39.9 us later."""
+    data = np.loadtxt(path, skiprows=1)
+    names = Path(path).read_text().split("\n", 1)[0].split()
+    time = data[:, 0]
+    result = {}
+    for node, edges in (("bias", (20e-6, 60e-6)), ("sbus", (100e-6, 140e-6))):
+        wave = data[:, names.index(node)]
+        for edge in edges:
+            inside = (time >= edge - 1e-6) & (time <= edge + 39.9e-6)
+            result[f"{node}_{edge * 1e6:.0f}_us"] = settle_time(time[inside], wave[inside], edge, 1e-3) * 1e6
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="signoff output folders of settle, switchover or powerup runs")
@@ -58,7 +72,8 @@ def main(argv=None):
     found = 0
     for folder in args.folders:
         for name, measure in (("settle.txt", settle), ("powerup.txt", lambda path: sout_settle(path, END)),
-                              ("switchover.txt", lambda path: sout_settle(path, 109.9e-6))):
+                              ("switchover.txt", lambda path: sout_settle(path, 109.9e-6)),
+                              ("biasstep.txt", steps)):
             for path in sorted(Path(folder).rglob(name)):
                 values = measure(path)
                 found += 1

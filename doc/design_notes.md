@@ -135,6 +135,8 @@ Operating points of the front end with the column standing as a current sink beh
 
 The cascode keeps at least 210 mV across it at 12.7 nA (slow, -40 C), and the selected NMOS switch drops at most 2.2 mV at 64 nA. The bias line moves by 47 mV at fast, 125 C between a load of -6 nA and 205 nA, and stays above SBUS at a healthy column's current at every corner. The front end and the idle switches leave 0.20 nA of mirror off leakage and 0.09 nA from the idle switches and pull-downs in the sensor's input at fast, 125 C, and the reference branch and bias line draw 34 to 200 nA in test mode.
 
+Load steps on the bias line with the 450 fF of fifteen idle bitlines, from -6 to 205 nA and back, and column steps on SBUS from 2 to 64 nA and back with 85 fF (`signoff sim study/bias.toml biasstep`, same ten corners, schematic) show no ringing. BIAS comes within 1 mV of its new level 0.28 to 3.5 us after a step and passes it by at most 4.4 mV (slow, 125 C), and SBUS comes within 1 mV 0.29 to 6.2 us after a column step and passes it by at most 1.0 mV. A step of the bias line's load moves SBUS by at most 1.3 mV through VCAS.
+
 Twenty mismatch samples of the same deck at fast, 125 C (`--samples 20`, signoff's fixed seeds) put SBUS at 234 to 334 mV for a 12.7 nA column (sigma 24 mV, common to every column of a sample), BIAS 37 to 83 mV above it, the mirror's ratio error at -1.5 to -4.9 % (mean -2.5 %), and the idle leakage into SIN at 0.06 to 0.12 nA.
 
 #### Settling
@@ -156,7 +158,7 @@ Each settling run holds 16 read columns with their cells, the 0.6/0.2 um prechar
 
 The bitline part is done within the park. Every idle bitline and SBUS sit within 10 mV of their final levels 0.9 to 11.8 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 25 to 263 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
 
-The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 20 to 79 us.
+The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. Four mismatch samples at slow and at fast, 125 C (`--samples 4`) settle in 74.4 to 87.3 us and 16.4 to 19.6 us, so slow, 125 C keeps 13 us of the dwell in the worst of them. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 20 to 79 us.
 
 #### Column changes
 
@@ -195,7 +197,7 @@ Every column's current was taken at eleven bitline levels from 0.18 to 0.45 V in
 | margin on the healthy side, on the defect side | 7.41 nA, 7.44 nA |
 | margin in sigma, columns 2 to 15 and columns 0 and 1 | 3.69, 3.20 |
 
-With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. On a normal model that is a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
+With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. The lower column current also lowers SOUT. At the threshold of a healthy column plus 8 nA it stands near 0.385 V at fast, 125 C, against the 0.425 V of today's thresholds there, and the toggle bench found its 4.94 mV move in the sample whose SOUT sat at 0.35 V. The 1 mV toggle move assumed here must therefore be shown at that level, and it is the term most likely to be wrong. On a normal model that is a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
 
 #### Judging with both thresholds
 
@@ -218,9 +220,9 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 | 31, settling from a bitline at VDD | every bitline is parked on the bias line when TM rises and an idle bitline never leaves it. In the sensor bench's sequence SOUT settles in 19.3 to 80.0 us. Counted from TM rise at 2 nA, SOUT's own start-up from 0 V exceeds the dwell at most corners, in the present front end too | `settle_powered`, `settle`, `powerup_present` |
 | 32, two defects | fallback to the lower threshold outside a 36 mV window | draws in `study/second.py` |
 | 33, margin | 3.69 sigma for columns 2 to 15 and 3.20 for columns 0 and 1 with every systematic term carried, still short of 4 | `level` with `study/second.py` |
-| 34, bias driver | follower and sink, -6 to 205 nA within 47 mV, start-up of 15 bitlines at VDD within the park. It is a follower without a feedback loop, and no AC run was made | `frontend`, `settle` |
+| 34, bias driver | follower and sink, -6 to 205 nA within 47 mV, load steps settled within 3.5 us with at most 4.4 mV of overshoot on 450 fF, start-up of 15 bitlines at VDD within the park. It is a follower without a feedback loop, and no AC run was made | `frontend`, `biasstep`, `settle` |
 | 35, floating nodes | power-down states: VCAS and VLEV at VSS, SBUS 84 to 281 mV, BIAS 150 to 353 mV, SIN 231 to 304 mV, TMD at VSS, and the block's operating point converges at slow and sf, -40 C. The whole macro's operating point at slow, -40 C was not run | `frontend` with TM low |
-| 36, defects that fall with the bitline level | a 16 nA source loses 0.71 nA to the lower level, carried above. The datasheet must define the defect at the measured level (about 250 mV for a defect column at fast, 125 C). No resistive defect was run | `level` with `study/second.py` |
+| 36, defects that fall with the bitline level | a 16 nA source loses 0.71 nA to the lower level, carried above. A resistive defect of 0.25 V / 16 nA beside a 12.7 nA column draws 15.9 nA at fast, 125 C (SBUS at 248 mV) and 16.5 to 23.3 nA at the other corners. The datasheet must define the defect at the measured level, since one defined at today's 1.08 V would draw about a quarter of its current | `frontend`, `level` with `study/second.py` |
 | 37, SBUS level | 279 mV mean at a healthy column, spread quoted at that level | `frontend`, `level` |
 | 38, off leakage copy | idle switches tied to the bias line, 0.09 nA into the sensor at fast, 125 C | `frontend` |
 | 39, read sense current | 0.32 to 1.13 uA a column at the bias level, up to 18 uA for 16 columns. Not gated, and the datasheet must state it | `frontend` |
@@ -228,7 +230,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 #### Not run
 
-The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV. The error budget exists only at fast, 125 C, the level runs only there, and the settling and column-change decks only without mismatch. The bias line's stability was not shown by an AC run, the whole macro's operating point at slow, -40 C was not tried, no resistive defect was simulated, and the read sense was not gated. `make bias-study` repeats every run above.
+The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, and the settling and column-change decks only without mismatch. The bias line's stability was shown by load steps only, not by an AC run. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
 
 ## Read sense trip point
 
