@@ -118,7 +118,7 @@ The change adds 102 MOS devices and one MIM capacitor, about 4.5 % of the 2,250 
 
 Operating points of the front end with the column standing as a current sink behind its selected switch, fifteen idle switches on the bias line and a read sense of an idle column at the bias level (`signoff sim study/bias.toml frontend --corner tt,slow,fast,sf,fs --at temp=25,125`, and `--corner slow,sf --at temp=-40`, schematic scratch deck, kit models, no mismatch). BIAS is given at the 205 nA that fifteen columns draw at fast, 125 C. The mirror's ratio is taken with 80 nA at its pin and a 12.7 nA column, at the SBUS level that this gives.
 
-| Corner | SBUS at 2, 12.7 and 64 nA (mV) | BIAS, load 205 nA (mV) | SIN (mV) | Mirror ratio error | SBUS with 8 nA more (mV) | Read sense at BIAS (uA) |
+| Corner | SBUS at 2, 12.7 and 64 nA (mV) | BIAS, load 205 nA (mV) | SIN at 12.7 nA (mV) | Mirror ratio error | SBUS with 8 nA more (mV) | Read sense at BIAS (uA) |
 | --- | --- | --- | --- | --- | --- | --- |
 | fast, 125 C | 355, 282, 214 | 347 | 1129 | -2.05 % | 263 | 1.05 |
 | fast, 25 C | 425, 365, 311 | 429 | 1048 | -1.36 % | 349 | 1.13 |
@@ -141,7 +141,7 @@ Twenty mismatch samples of the same deck at fast, 125 C (`--samples 20`, signoff
 
 #### Settling
 
-Each settling run holds 16 read columns with their cells, the 0.6/0.2 um precharge, read sense and the proposed switch, the front end, the mirror with 20 nA at its pin (2 nA into SBUS) and the latch on SOUT (`signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, about 2,550 devices, `study/settle.py` for the figures). Precharge runs until 10 us with TM low, then TM and the select of column 0 rise together, so every bitline starts at VDD. Settling is counted from the select to SOUT within 1 mV of its level at 339.9 us, as in the sensor bench. The same sequence was run on the present front end (`powerup_present`, the present read column and PMOS T-switches, one column).
+Each settling run holds 16 read columns with their cells, the 0.6/0.2 um precharge, read sense and the proposed switch, the front end, the mirror with 20 nA at its pin (2 nA into SBUS) and the latch on SOUT (`signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, about 2,550 devices, `study/settle.py` for the figures). Precharge runs until 10 us with TM low, then TM and the select of column 0 rise together, so every bitline starts at VDD. Settling is counted from the select to SOUT within 1 mV of its level at 339.9 us, as in the sensor bench. The same sequence was run on the present front end (`powerup_present`, one present read column and fifteen idle T-switches as in the sensor bench).
 
 | Corner | Park (us) | Idle bitline within 10 mV (us) | SBUS within 10 mV (us) | SOUT from TM rise (us) | Present front end from TM rise (us) | Bitline at VDD, sensor running (us) | Precharge as TM falls (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -156,7 +156,7 @@ Each settling run holds 16 read columns with their cells, the 0.6/0.2 um prechar
 | slow, 125 C | 11.1 | 11.8 | 1.4 | 207.3 | 196.2 | 80.0 | 0.53 |
 | slow, 25 C | 9.1 | 9.6 | 9.1 | 263.2 | 255.4 | 61.1 | 0.48 |
 
-The bitline part is done within the park. Every idle bitline and SBUS sit within 10 mV of their final levels 0.9 to 11.8 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 25 to 263 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
+The bitline part ends with the park. Every idle bitline and SBUS sit within 10 mV of their final levels 0.9 to 11.8 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 25 to 263 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
 
 The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. Four mismatch samples at slow and at fast, 125 C (`--samples 4`) settle in 74.4 to 87.3 us and 16.4 to 19.6 us, so slow, 125 C keeps 13 us of the dwell in the worst of them. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 20 to 79 us.
 
@@ -197,7 +197,9 @@ Every column's current was taken at eleven bitline levels from 0.18 to 0.45 V in
 | margin on the healthy side, on the defect side | 7.41 nA, 7.44 nA |
 | margin in sigma, columns 2 to 15 and columns 0 and 1 | 3.69, 3.20 |
 
-With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. The lower column current also lowers SOUT. At the threshold of a healthy column plus 8 nA it stands near 0.385 V at fast, 125 C, against the 0.425 V of today's thresholds there, and the toggle bench found its 4.94 mV move in the sample whose SOUT sat at 0.35 V. The 1 mV toggle move assumed here must therefore be shown at that level, and it is the term most likely to be wrong. On a normal model that is a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
+With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. On a normal model the table gives a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure.
+
+The lower column current also lowers SOUT. At the threshold of a healthy column plus 8 nA it stands near 0.385 V at fast, 125 C, against the 0.425 V of today's thresholds there, and the toggle bench found its 4.94 mV move in the sample whose SOUT sat at 0.35 V. The 1 mV toggle move assumed here must therefore be shown at that level, and it is the term most likely to be wrong. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
 
 #### Judging with both thresholds
 
@@ -230,7 +232,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 #### Not run
 
-The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, and the settling and column-change decks only without mismatch. The bias line's stability was shown by load steps only, not by an AC run. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
+The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
 
 ## Read sense trip point
 
