@@ -31,14 +31,14 @@ XMZS VSS TM SBUS VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p p
 XMZB VSS TM BIAS VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMZI VSS TM SIN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* park delay: a copy of the reference current charges a mim capacitor after tm rises
-XMPD DLY TMB VDD VDD sg13_lv_pmos w=wref l=lref ng=1 m=1 ad={wref*0.34u} as={wref*0.34u} pd={2*(wref+0.34u)} ps={2*(wref+0.34u)}
-XMND DLY TMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCD DLY VSS cap_cmim w=cdly l=cdly m=1
-XMPA DLYB DLY VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNA DLYB DLY VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMPB TMD DLYB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMNB2 TMD DLYB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* park delay: a copy of the reference current charges a mim capacitor after tm rises. tmd is the
+* capacitor's own ramp, with no inverter chain after it, because a regenerative edge inside the park
+* was crossed in one 0.8 us step and stopped a mismatch run of the screen copy on 'timestep too small'
+XMPD TMD TMB VDD VDD sg13_lv_pmos w=wref l=lref ng=1 m=1 ad={wref*0.34u} as={wref*0.34u} pd={2*(wref+0.34u)} ps={2*(wref+0.34u)}
+XMND TMD TMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCD TMD VSS cap_cmim w=cdly l=cdly m=1
+XMPA DLYB TMD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNA DLYB TMD VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends study_bitline_bias
 
 * column switch in test mode: rbl to sbus when selected and parked off, rbl to the bias line otherwise

@@ -29,7 +29,8 @@ CRD RD VSS 5f
 vsupply vdd 0 {vdd}
 
 * tester and control: column 0 with 80 nA at the pin from tm rise, then columns 1 (defect), 2 and 3 for 100 us each
-vtm tm_tester 0 pwl(0 0 10.01u 0 10.012u {vdd})
+* corners every 0.5 us while tmd ramps keep the step short there
+vtm tm_tester 0 pwl(0 0 10.01u 0 10.012u {vdd} 10.512u {vdd} 11.012u {vdd} 11.512u {vdd} 12.012u {vdd} 12.512u {vdd} 13.012u {vdd} 13.512u {vdd} 14.012u {vdd} 14.512u {vdd} 15.012u {vdd} 15.512u {vdd} 16.012u {vdd} 16.512u {vdd} 17.012u {vdd} 17.512u {vdd} 18.012u {vdd} 18.512u {vdd} 19.012u {vdd} 19.512u {vdd} 20.012u {vdd} 20.512u {vdd} 21.012u {vdd} 21.512u {vdd} 22.012u {vdd} 22.512u {vdd} 23.012u {vdd} 23.512u {vdd} 24.012u {vdd} 24.512u {vdd} 25.012u {vdd} 25.512u {vdd} 26.012u {vdd} 26.512u {vdd} 27.012u {vdd} 27.512u {vdd} 28.012u {vdd} 28.512u {vdd} 29.012u {vdd} 29.512u {vdd} 30.012u {vdd} 30.512u {vdd} 31.012u {vdd} 31.512u {vdd} 32.012u {vdd} 32.512u {vdd} 33.012u {vdd} 33.512u {vdd} 34.012u {vdd} 34.512u {vdd} 35.012u {vdd} 35.512u {vdd} 36.012u {vdd} 36.512u {vdd} 37.012u {vdd} 37.512u {vdd} 38.012u {vdd} 38.512u {vdd} 39.012u {vdd} 39.512u {vdd} 40.012u {vdd})
 rtm tm_tester tm 100
 vpch pch_tester 0 pwl(0 {vdd} 10u {vdd} 10.00005u 0)
 rpch pch_tester pch 100

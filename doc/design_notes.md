@@ -97,22 +97,22 @@ The change was reviewed before it was built and failed on ten cases, which are r
 
 ### Second proposal
 
-The second proposal holds the measured bitline near 0.28 V at fast, 125 C and keeps every idle bitline on a bias line that sources and sinks. It is a set of scratch decks in `study/` for review, and nothing of it is in `cells/` yet. The sensor, the latch and the bitcell are unchanged, and the calibration mirror stays where it is today, on SBUS.
+The second proposal holds the measured bitline near 0.28 V at fast, 125 C and keeps every idle bitline on a bias line that sources and sinks. It is a set of scratch decks in `study/` for review, and nothing of it is in `cells/` yet. The sensor, the latch and the bitcell are unchanged. The calibration mirror stays where it is today, on SBUS, so that its current discharges a selected bitline that starts above its level, and its ratio is given below at the SBUS level it then sees.
 
 An NMOS cascode (MC) sits between SBUS and the sensor's input diode, whose node is now called SIN. Its gate, VCAS, comes from a reference branch in which a 0.15/100 um PMOS, switched on by TM, feeds a diode-connected copy of the cascode (MCR) stacked on a diode-connected 0.3/0.13 um NMOS (MLR, node VLEV). The cascode holds SBUS at VLEV plus the difference of the two devices' gate-source voltages, so SBUS falls by about nUT ln 2 for every doubling of the column current. The bias line BIAS is driven by a follower from VCAS that is 32 cascode widths wide, so that each idle column sees about the level that its own current would give on SBUS. Its current sink is a 0.15/0.13 um copy of MLR, and a copy ten MLR widths wide, behind two NMOS on TM and the delayed TM, sinks about ten times the reference current while the bias line is parked.
 
-Every column switch has two NMOS. The one from RBL to SBUS is driven by SEL, and the one from RBL to BIAS by an AOI21 whose output is TM and not (SEL and TMD). TMD is TM delayed by a copy of the reference current that charges a 20 by 20 um MIM capacitor, 3.8 to 11.1 us in the runs below. While TMD is low every bitline, the selected one and SBUS included, is held on the bias line and pulled from VDD by the parked sink. Later in test mode an idle bitline is never off the bias line, so a newly selected bitline starts within about 40 to 130 mV of its own level, and above it. It then discharges through its own current, which keeps the sensor's input approaching its final current from below as today. The new nodes get power-down states through PMOS pull-downs gated by TM (SBUS, BIAS, SIN) and NMOS gated by TMB (VCAS, VLEV).
+Every column switch has two NMOS. The one from RBL to SBUS is driven by SEL, and the one from RBL to BIAS by an AOI21 whose output is TM and not (SEL and TMD). TMD is the ramp of a 20 by 20 um MIM capacitor that a copy of the reference current charges once TM has risen, and it crosses half the supply 5.2 to 14.6 us after TM in the runs below. It drives the AOI21 gates directly. A first version squared it up with two inverters, and the fast edge that they made inside the park was crossed in a single 0.8 us step, which stopped mismatch sample 4 of the screen copy on 'timestep too small', as the stopped screen runs did at their strobes. While TMD is low every bitline, the selected one and SBUS included, is held on the bias line and pulled from VDD by the parked sink. Later in test mode an idle bitline is never off the bias line, so a newly selected bitline starts within about 40 to 130 mV of its own level, and above it. It then discharges through its own current, which keeps the sensor's input approaching its final current from below as today. The new nodes get power-down states through PMOS pull-downs gated by TM (SBUS, BIAS, SIN) and NMOS gated by TMB (VCAS, VLEV).
 
 | Block | Change | MOS devices |
 | --- | --- | --- |
 | leak_sensor | none, its input diode now sits behind the cascode | 16, unchanged |
-| bitline bias (new) | cascode 0.5/0.13 um, reference branch, bias-line follower 16/0.13 um, sinks of 0.15/0.13 and 3/0.13 um, park delay with a 20 by 20 um MIM, five power-down devices | 22 and one MIM |
+| bitline bias (new) | cascode 0.5/0.13 um, reference branch, bias-line follower 16/0.13 um, sinks of 0.15/0.13 and 3/0.13 um, park ramp on a 20 by 20 um MIM, five power-down devices | 20 and one MIM |
 | column_switch | NMOS 0.3/0.13 um RBL to SBUS on SEL, NMOS 0.3/0.13 um RBL to BIAS on the AOI21, TM inverter, in place of the PMOS T-switch | 10 a column, 5 before |
 | cal_mirror | none, output on SBUS | 165, unchanged |
 | precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | unchanged count |
 | tester procedure | columns 2 to 15 judged against the mean of thresholds A and B while they lie within 36 mV of each other, and otherwise against the lower one, with the reference that gave the higher one flagged | none |
 
-The change adds 102 MOS devices and one MIM capacitor, about 4.5 % of the 2,250 devices of the screen bench. It adds no tester edge to a screen run and one internal edge (TMD) after TM rises, so the screen bench should cost about 4.5 % more CPU, 23 core-minutes of the 509 that its 120 runs took in the CI run of 7b1f899. That is an estimate from the device count, because the screen bench has not been run with the change. Sharing one TM inverter among the switches would save 32 devices, and was not simulated.
+The change adds 100 MOS devices and one MIM capacitor, about 4.4 % of the 2,250 devices of the screen bench. It adds no tester edge to a screen run and one internal edge (TMD) after TM rises. A study copy of the screen bench with the change (`study/screen_second.sp`, which includes the bench's own stimulus and tester files) took 4,482 accepted timepoints and 232 s of analysis at fast, 125 C with the defect on column 9, where the screen bench itself took 4,795 timepoints and 266 s (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --at defect_column=9 --samples 0`, schematic, the two runs side by side). One pair of runs does not set the cost of 120, but it gives no sign that the change adds CPU. Sharing one TM inverter among the switches would save 32 devices, and was not simulated.
 
 #### Levels and headroom
 
@@ -137,28 +137,28 @@ The cascode keeps at least 210 mV across it at 12.7 nA (slow, -40 C), and the se
 
 Load steps on the bias line with the 450 fF of fifteen idle bitlines, from -6 to 205 nA and back, and column steps on SBUS from 2 to 64 nA and back with 85 fF (`signoff sim study/bias.toml biasstep`, same ten corners, schematic) show no ringing. BIAS comes within 1 mV of its new level 0.28 to 3.5 us after a step and passes it by at most 4.4 mV (slow, 125 C), and SBUS comes within 1 mV 0.29 to 6.2 us after a column step and passes it by at most 1.0 mV. A step of the bias line's load moves SBUS by at most 1.3 mV through VCAS.
 
-Twenty mismatch samples of the same deck at fast, 125 C (`--samples 20`, signoff's fixed seeds) put SBUS at 234 to 334 mV for a 12.7 nA column (sigma 24 mV, common to every column of a sample), BIAS 37 to 83 mV above it, the mirror's ratio error at -1.5 to -4.9 % (mean -2.5 %), and the idle leakage into SIN at 0.06 to 0.12 nA.
+Twenty mismatch samples of the same deck at fast, 125 C (`--samples 20`, signoff's fixed seeds) put SBUS at 234 to 334 mV for a 12.7 nA column (sigma 24 mV, common to every column of a sample), BIAS 37 to 83 mV above it, the mirror's ratio error at -1.1 to -4.4 % (mean -2.3 %), and the idle leakage into SIN at 0.06 to 0.13 nA.
 
 #### Settling
 
-Each settling run holds 16 read columns with their cells, the 0.6/0.2 um precharge, read sense and the proposed switch, the front end, the mirror with 20 nA at its pin (2 nA into SBUS) and the latch on SOUT (`signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, about 2,550 devices, `study/settle.py` for the figures). Precharge runs until 10 us with TM low, then TM and the select of column 0 rise together, so every bitline starts at VDD. Settling is counted from the select to SOUT within 1 mV of its level at 339.9 us, as in the sensor bench. The same sequence was run on the present front end (`powerup_present`, one present read column and fifteen idle T-switches as in the sensor bench).
+Each settling run holds 16 read columns with their cells, the 0.6/0.2 um precharge, read sense and the proposed switch, the front end, the mirror with 20 nA at its pin (2 nA into SBUS) and the latch on SOUT (`signoff sim study/bias.toml settle --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, about 2,550 devices, `study/settle.py` for the figures). Precharge runs until 10 us with TM low, then TM and the select of column 0 rise together, so every bitline starts at VDD. Settling is counted from the select to SOUT within 1 mV of its level at 339.9 us, as in the sensor bench. TM carries corners every 0.5 us for 30 us after it rises, because without them the slow, 125 C run stopped on 'timestep too small' (node sel0) while TMD crossed the threshold of the AOI21 gates. The screen copy below ran through the same crossing in seven runs without extra corners. The same sequence was run on the present front end (`powerup_present`, one present read column and fifteen idle T-switches as in the sensor bench).
 
-| Corner | Park (us) | Idle bitline within 10 mV (us) | SBUS within 10 mV (us) | SOUT from TM rise (us) | Present front end from TM rise (us) | Bitline at VDD, sensor running (us) | Precharge as TM falls (ns) |
+| Corner | TMD at half supply (us) | Idle bitline within 10 mV (us) | SBUS within 10 mV (us) | SOUT from TM rise (us) | Present front end from TM rise (us) | Bitline at VDD, sensor running (us) | Precharge as TM falls (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| fast, 125 C | 4.7 | 5.2 | 4.7 | 25.1 | 13.2 | 19.3 | 0.37 |
-| fast, 25 C | 3.8 | 3.9 | 4.2 | 136.0 | 123.0 | 63.4 | 0.31 |
-| fs, 125 C | 6.0 | 6.3 | 6.0 | 46.0 | 27.9 | 33.4 | 0.44 |
-| fs, 25 C | 4.7 | 4.9 | 5.0 | 177.2 | 171.3 | 69.9 | 0.36 |
-| tt, 125 C | 6.9 | 7.3 | 0.9 | 83.5 | 60.8 | 53.9 | 0.45 |
-| tt, 25 C | 5.5 | 5.7 | 5.7 | 200.5 | 196.1 | 67.0 | 0.39 |
-| sf, 125 C | 8.2 | 8.7 | 8.7 | 189.1 | 186.3 | 66.4 | 0.45 |
-| sf, 25 C | 6.7 | 7.0 | 1.3 | 222.7 | 217.6 | 60.9 | 0.41 |
-| slow, 125 C | 11.1 | 11.8 | 1.4 | 207.3 | 196.2 | 80.0 | 0.53 |
-| slow, 25 C | 9.1 | 9.6 | 9.1 | 263.2 | 255.4 | 61.1 | 0.48 |
+| fast, 125 C | 7.0 | 5.3 | 6.8 | 27.1 | 13.2 | 19.3 | 0.37 |
+| fast, 25 C | 5.2 | 3.9 | 5.6 | 137.6 | 123.0 | 63.4 | 0.31 |
+| fs, 125 C | 9.0 | 6.4 | 8.5 | 47.9 | 27.9 | 33.4 | 0.44 |
+| fs, 25 C | 6.8 | 4.9 | 7.0 | 179.2 | 171.3 | 69.9 | 0.36 |
+| tt, 125 C | 9.5 | 7.3 | 10.0 | 85.9 | 60.8 | 53.9 | 0.45 |
+| tt, 25 C | 7.2 | 5.8 | 8.4 | 203.0 | 196.1 | 67.0 | 0.39 |
+| sf, 125 C | 10.2 | 8.8 | 12.8 | 192.5 | 186.3 | 66.4 | 0.45 |
+| sf, 25 C | 8.0 | 7.0 | 10.0 | 225.6 | 217.6 | 60.9 | 0.41 |
+| slow, 125 C | 14.6 | 11.9 | 16.5 | 211.7 | 196.2 | 80.0 | 0.53 |
+| slow, 25 C | 11.4 | 10.0 | 13.1 | 266.4 | 255.4 | 61.1 | 0.48 |
 
-The bitline part ends with the park. Every idle bitline and SBUS sit within 10 mV of their final levels 0.9 to 11.8 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 25 to 263 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
+The bitline part ends with the park. Every idle bitline and SBUS sit within 10 mV of their final levels 3.9 to 16.5 us after the select. SOUT, however, starts from the sensor's power-down state at 0 V and charges its 2 pF with four copies of 2 nA, which takes 27 to 266 us. The present front end needs 13 to 255 us in the same sequence, so this is the sensor's own start-up and not the bitline. The sensor bench measures 10.2 to 62.2 us only because its TM is high from the start.
 
-The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. Four mismatch samples at slow and at fast, 125 C (`--samples 4`) settle in 74.4 to 87.3 us and 16.4 to 19.6 us, so slow, 125 C keeps 13 us of the dwell in the worst of them. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 20 to 79 us.
+The sensor bench's own sequence, with the sensor running on the mirror's 2 nA while a bitline left at VDD is selected, was run as `settle_powered` (same corners, schematic). TM is high from the start and precharge runs until 10 us, which the control never does in test mode, so that every bitline and the bias line start at VDD. The park has long ended, so the bias line is pulled down by its small sink alone, and the selected bitline takes SBUS up and is discharged by the mirror and its own current. SOUT then settles in 19.3 to 80.0 us, worst at slow, 125 C, against 10.2 to 62.2 us for the present sensor bench, and the settling row is met in that sequence. Four mismatch samples at slow and at fast, 125 C (`--samples 4`) settle in 74.0 to 86.5 us and 15.6 to 20.0 us, so slow, 125 C keeps 13.5 us of the dwell in the worst of them. The first dwell of the column-change runs below, which starts at TM rise with 8 nA at the sensor as a search does, settles in 22 to 81 us.
 
 #### Column changes
 
@@ -179,6 +179,23 @@ A second deck steps the select through columns 0 (with 80 nA at the pin, as for 
 
 Currents are read from SOUT through the frontend run's transfer at the same corner, extended below 2 nA at its slope from 2 to 4 nA. Where a healthy column leaks under 1 nA, SOUT falls from the defect's level through the sensor's NMOS stack at the column's own current, and the next column still reads 24 to 47 mV high at its strobe, under 0.25 nA at the sensor's slope there. It only raises the column after a defect, by 3 % of the margin. At fast and fs, 125 C, where the spread matters, nothing is left. This is the sensor's recovery and not the bitline's (SBUS is within 11 mV of its level), and the present front end was not run through the same sequence.
 
+#### Screen runs
+
+The study copy of the screen bench keeps today's judging, columns 1 to 15 against threshold A and column 0 against threshold B, because the tester procedure is part of the bench's own files. At fast, 125 C with the defect on column 9 (`signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=9`, schematic) it reads 0 wrong flags of 16, thresholds 0.375761 and 0.375762 V against 0.424745 and 0.424746 V for the screen bench, and 16.0 nA at the defect's column.
+
+Samples 1 to 6 at fast, 125 C with the defect on column 9 (`--samples 6`, schematic) all run to the end. The screen bench's own runs of the same samples, from "NaN after an oversized step", are given beside them. The two netlists hold their devices in a different order, so a sample is a different draw in each and only the counts compare.
+
+| Sample | Proposal: A, B (V) | Wrong flags | Timepoints, analysis time | Screen bench: wrong flags |
+| --- | --- | --- | --- | --- |
+| 1 | 0.395295, 0.388869 | 0 | 4,596, 251 s | 6 |
+| 2 | 0.379567, 0.372984 | 0 | 4,544, 242 s | 0 |
+| 3 | 0.365436, 0.375740 | 0 | 4,506, 226 s | 0 |
+| 4 | 0.357713, 0.378341 | 0 | 4,522, 224 s | 4 |
+| 5 | 0.413145, 0.416919 | 0 | 4,533, 248 s | 1 |
+| 6 | 0.400161, 0.392362 | 0 | 4,546, 252 s | 0 |
+
+Six samples without a wrong flag agree with the budget below, which puts a wrong flag in about one run in 280, and they are far too few to show it. The screen bench's 11 wrong flags in the same six samples came from a column sigma about twice as large.
+
 #### Error budget at fast, 125 C
 
 Every column's current was taken at eleven bitline levels from 0.18 to 0.45 V in 20 mismatch samples (`signoff sim study/bias.toml level --corner fast --at temp=125 --samples 20`, schematic, 16 columns of the drawn bitcell with the 0.6/0.2 um precharge), and each column was then placed where its current and the cascode's SBUS level of the nominal front-end run agree (`study/second.py`). The threshold carries 8 nA times the mirror's ratio at the SBUS level of the calibration. The random terms are those of "Combined" at the sensor's 67 mV per doubling (4.5 mV/nA) near a healthy column plus 8 nA, with a search step of VDD/2048.
@@ -191,13 +208,13 @@ Every column's current was taken at eleven bitline levels from 0.18 to 0.45 V in
 | search step, latch noise and mirror sigma together | 0.18 nA |
 | whole error, one reference and mean of two | 2.32 nA, 2.01 nA |
 | toggle move of 1 mV at SOUT (assumed) | 0.22 nA |
-| mirror ratio at 263 mV, nominal and worst of 20 samples | -0.16 nA, -0.39 nA |
+| mirror ratio at 263 mV, nominal and worst of 20 samples | -0.16 nA, -0.35 nA |
 | mirror off leakage, during strobes only | 0.20 nA |
 | cascode loss on a 16 nA defect | 0.71 nA |
 | margin on the healthy side, on the defect side | 7.41 nA, 7.44 nA |
 | margin in sigma, columns 2 to 15 and columns 0 and 1 | 3.69, 3.20 |
 
-With the worst mirror sample the healthy side is 7.18 nA, 3.57 and 3.10 sigma. On a normal model the table gives a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure.
+With the worst mirror sample the healthy side is 7.22 nA, 3.59 and 3.11 sigma. On a normal model the table gives a 14 % chance of at least one wrong flag in the 50 samples of `screen_mismatch` at 125 C, against 36 to 61 % for the first proposal. Columns 0 and 1, and every column once a reference carries a defect, are judged against one reference, and they set the figure.
 
 The lower column current also lowers SOUT. At the threshold of a healthy column plus 8 nA it stands near 0.385 V at fast, 125 C, against the 0.425 V of today's thresholds there, and the toggle bench found its 4.94 mV move in the sample whose SOUT sat at 0.35 V. The 1 mV toggle move assumed here must therefore be shown at that level, and it is the term most likely to be wrong. A lower SBUS buys little. Moving the simulated SBUS curve down by 30 and 60 mV (a what-if in `study/second.py --shift-mv`, not a circuit) gives 1.92 and 1.84 nA against the mean of two and 3.84 and 4.00 sigma, while the mirror would then lose more than the 2 % above.
 
@@ -232,7 +249,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 #### Not run
 
-The screen bench, the sensor bench and `screen_mismatch` were not run with the change, so no flag of the proposal has been counted. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
+The screen bench was run with the change only at fast, 125 C, in the nominal run and in samples 1 to 6 with the defect on column 9, and with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
 
 ## Read sense trip point
 
