@@ -91,7 +91,9 @@ bias-study: netlist
 	signoff sim study/bias.toml level --corner fast --at temp=125 --samples $(STUDY_SAMPLES) --out $(STUDY_OUT)/level_fast125 -j 2
 	signoff sim study/bias.toml settle settle_powered switchover powerup_present --corner tt,slow,fast,sf,fs --at temp=25,125 --out $(STUDY_OUT)/settle -j 2
 	signoff sim study/bias.toml settle_powered --corner slow,fast --at temp=125 --samples 4 --out $(STUDY_OUT)/settle_samples -j 2
-	signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=9 --out $(STUDY_OUT)/screen_second -j 1
+	signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=0,9 --out $(STUDY_OUT)/screen_second -j 2
+	signoff sim study/bias.toml screen_second --corner tt,slow --at temp=25 --at defect_column=9 --out $(STUDY_OUT)/screen_second_25 -j 2
+	signoff sim study/bias.toml screen_second --corner fs --at temp=25 --at defect_column=0 --out $(STUDY_OUT)/screen_second_fs -j 1
 	signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=9 --samples 6 --out $(STUDY_OUT)/screen_second_samples -j 2
 	$(PYTHON) study/settle.py $(STUDY_OUT)/settle/spec/settle $(STUDY_OUT)/settle/spec/switchover $(STUDY_OUT)/settle/spec/powerup_present $(STUDY_OUT)/biasstep
 	$(PYTHON) study/settle.py --sout-only $(STUDY_OUT)/settle/spec/settle_powered $(STUDY_OUT)/settle_samples

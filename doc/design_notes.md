@@ -99,7 +99,7 @@ The change was reviewed before it was built and failed on ten cases, which are r
 
 The second proposal holds the measured bitline near 0.28 V at fast, 125 C and keeps every idle bitline on a bias line that sources and sinks. It is a set of scratch decks in `study/` for review, and nothing of it is in `cells/` yet. The sensor, the latch and the bitcell are unchanged. The calibration mirror stays where it is today, on SBUS, so that its current discharges a selected bitline that starts above its level, and its ratio is given below at the SBUS level it then sees.
 
-An NMOS cascode (MC) sits between SBUS and the sensor's input diode, whose node is now called SIN. Its gate, VCAS, comes from a reference branch in which a 0.15/100 um PMOS, switched on by TM, feeds a diode-connected copy of the cascode (MCR) stacked on a diode-connected 0.3/0.13 um NMOS (MLR, node VLEV). The cascode holds SBUS at VLEV plus the difference of the two devices' gate-source voltages, so SBUS falls by about nUT ln 2 for every doubling of the column current. The bias line BIAS is driven by a follower from VCAS that is 32 cascode widths wide, so that each idle column sees about the level that its own current would give on SBUS. Its current sink is a 0.15/0.13 um copy of MLR, and a copy ten MLR widths wide, behind two NMOS on TM and the delayed TM, sinks about ten times the reference current while the bias line is parked.
+An NMOS cascode (MC) sits between SBUS and the sensor's input diode, whose node is now called SIN. Its gate, VCAS, comes from a reference branch in which a 0.15/100 um PMOS, switched on by TM, feeds a diode-connected copy of the cascode (MCR) stacked on a diode-connected 0.3/0.13 um NMOS (MLR, node VLEV). The cascode holds SBUS at VLEV plus the difference of the two devices' gate-source voltages, so SBUS falls by about nUT ln 2 for every doubling of the column current. The bias line BIAS is driven by a follower from VCAS that is 32 cascode widths wide, so that each idle column sees about the level that its own current would give on SBUS. Its current sink is a 0.15/0.13 um copy of MLR, and a copy ten MLR widths wide, behind two NMOS on TM and the inverse of TMD, sinks about ten times the reference current while the bias line is parked.
 
 Every column switch has two NMOS. The one from RBL to SBUS is driven by SEL, and the one from RBL to BIAS by an AOI21 whose output is TM and not (SEL and TMD). TMD is the ramp of a 20 by 20 um MIM capacitor that a copy of the reference current charges once TM has risen, and it crosses half the supply 5.2 to 14.6 us after TM in the runs below. It drives the AOI21 gates directly. A first version squared it up with two inverters, and the fast edge that they made inside the park was crossed in a single 0.8 us step, which stopped mismatch sample 4 of the screen copy on 'timestep too small', as the stopped screen runs did at their strobes. While TMD is low every bitline, the selected one and SBUS included, is held on the bias line and pulled from VDD by the parked sink. Later in test mode an idle bitline is never off the bias line, so a newly selected bitline starts within about 40 to 130 mV of its own level, and above it. It then discharges through its own current, which keeps the sensor's input approaching its final current from below as today. The new nodes get power-down states through PMOS pull-downs gated by TM (SBUS, BIAS, SIN) and NMOS gated by TMB (VCAS, VLEV).
 
@@ -112,7 +112,7 @@ Every column switch has two NMOS. The one from RBL to SBUS is driven by SEL, and
 | precharge | RBL device 0.6/0.2 um in place of 0.6/0.13 um | unchanged count |
 | tester procedure | columns 2 to 15 judged against the mean of thresholds A and B while they lie within 36 mV of each other, and otherwise against the lower one, with the reference that gave the higher one flagged | none |
 
-The change adds 100 MOS devices and one MIM capacitor, about 4.4 % of the 2,250 devices of the screen bench. It adds no tester edge to a screen run and one internal edge (TMD) after TM rises. A study copy of the screen bench with the change (`study/screen_second.sp`, which includes the bench's own stimulus and tester files) took 4,482 accepted timepoints and 232 s of analysis at fast, 125 C with the defect on column 9, where the screen bench itself took 4,795 timepoints and 266 s (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --at defect_column=9 --samples 0`, schematic, the two runs side by side). One pair of runs does not set the cost of 120, but it gives no sign that the change adds CPU. Sharing one TM inverter among the switches would save 32 devices, and was not simulated.
+The change adds 100 MOS devices and one MIM capacitor, about 4.4 % of the 2,250 devices of the screen bench. It adds no tester edge to a screen run and one internal ramp (TMD) after TM rises. A study copy of the screen bench with the change (`study/screen_second.sp`, which includes the bench's own stimulus and tester files) took 4,482 accepted timepoints and 232 s of analysis at fast, 125 C with the defect on column 9, where the screen bench itself took 4,795 timepoints and 266 s (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --at defect_column=9 --samples 0`, schematic, the two runs side by side). One pair of runs does not set the cost of 120, but it gives no sign that the change adds CPU. Sharing one TM inverter among the switches would save 32 devices, and was not simulated.
 
 #### Levels and headroom
 
@@ -181,7 +181,15 @@ Currents are read from SOUT through the frontend run's transfer at the same corn
 
 #### Screen runs
 
-The study copy of the screen bench keeps today's judging, columns 1 to 15 against threshold A and column 0 against threshold B, because the tester procedure is part of the bench's own files. At fast, 125 C with the defect on column 9 (`signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=9`, schematic) it reads 0 wrong flags of 16, thresholds 0.375761 and 0.375762 V against 0.424745 and 0.424746 V for the screen bench, and 16.0 nA at the defect's column.
+The study copy of the screen bench keeps today's judging, columns 1 to 15 against threshold A and column 0 against threshold B, because the tester procedure is part of the bench's own files. At fast, 125 C with the defect on column 9 (`signoff sim study/bias.toml screen_second --corner fast --at temp=125 --at defect_column=9`, schematic) it reads 0 wrong flags of 16, thresholds 0.375761 and 0.375762 V against 0.424745 and 0.424746 V for the screen bench, and 16.0 nA at the defect's column. Four more corner runs (same command with `--corner` and `--at`, schematic) read 0 wrong flags of 16 each:
+
+| Corner, defect column | Thresholds A, B (V) | Wrong flags | Timepoints, analysis time |
+| --- | --- | --- | --- |
+| fast, 125 C, column 9 | 0.375761, 0.375762 | 0 | 4,482, 232 s |
+| fast, 125 C, column 0 | 0.432480, 0.375762 | 0 | 4,520, 213 s |
+| tt, 25 C, column 9 | 0.642760, 0.642762 | 0 | 4,440, 206 s |
+| slow, 25 C, column 9 | 0.787325, 0.787324 | 0 | 4,539, 229 s |
+| fs, 25 C, column 0 | 0.663223, 0.580723 | 0 | 4,427, 221 s |
 
 Samples 1 to 6 at fast, 125 C with the defect on column 9 (`--samples 6`, schematic) all run to the end. The screen bench's own runs of the same samples, from "NaN after an oversized step", are given beside them. The two netlists hold their devices in a different order, so a sample is a different draw in each and only the counts compare.
 
@@ -238,7 +246,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 | --- | --- | --- |
 | 31, settling from a bitline at VDD | every bitline is parked on the bias line when TM rises and an idle bitline never leaves it. In the sensor bench's sequence SOUT settles in 19.3 to 80.0 us. Counted from TM rise at 2 nA, SOUT's own start-up from 0 V exceeds the dwell at most corners, in the present front end too | `settle_powered`, `settle`, `powerup_present` |
 | 32, two defects | fallback to the lower threshold outside a 36 mV window | draws in `study/second.py` |
-| 33, margin | 3.69 sigma for columns 2 to 15 and 3.20 for columns 0 and 1 with every systematic term carried, still short of 4 | `level` with `study/second.py` |
+| 33, margin | 3.69 sigma for columns 2 to 15 and 3.20 for columns 0 and 1 with every systematic term carried, still short of 4. The screen copy reads 0 wrong flags in five corner runs and in samples 1 to 6 at fast, 125 C | `level` with `study/second.py`, `screen_second` |
 | 34, bias driver | follower and sink, -6 to 205 nA within 47 mV, load steps settled within 3.5 us with at most 4.4 mV of overshoot on 450 fF, start-up of 15 bitlines at VDD within the park. It is a follower without a feedback loop, and no AC run was made | `frontend`, `biasstep`, `settle` |
 | 35, floating nodes | power-down states: VCAS and VLEV at VSS, SBUS 84 to 281 mV, BIAS 150 to 353 mV, SIN 231 to 304 mV, TMD at VSS, and the block's operating point converges at slow and sf, -40 C. The whole macro's operating point at slow, -40 C was not run | `frontend` with TM low |
 | 36, defects that fall with the bitline level | a 16 nA source loses 0.71 nA to the lower level, carried above. A resistive defect of 0.25 V / 16 nA beside a 12.7 nA column draws 15.9 nA at fast, 125 C (SBUS at 248 mV) and 16.5 to 23.3 nA at the other corners. The datasheet must define the defect at the measured level, since one defined at today's 1.08 V would draw about a quarter of its current | `frontend`, `level` with `study/second.py` |
@@ -249,7 +257,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 #### Not run
 
-The screen bench was run with the change only at fast, 125 C, in the nominal run and in samples 1 to 6 with the defect on column 9, and with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
+The screen bench was run with the change only in the five corner runs above and in samples 1 to 6 at fast, 125 C with the defect on column 9, all with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
 
 ## Read sense trip point
 
