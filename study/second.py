@@ -24,7 +24,7 @@ NOISE_MV = 0.5
 TOGGLE_MV = 1.0
 MIRROR_SIGMA = 0.01
 AGREE_NA = (4.0, 8.0)
-DRAWS = 200000
+DRAWS = 20000
 SEED = 20
 
 
@@ -190,7 +190,7 @@ def draw_cases(figures, rng, agree, toggle):
     results = {}
     for name, defects in cases.items():
         wrong = 0
-        draws = DRAWS // 10
+        draws = DRAWS
         for _ in range(draws):
             pick = rng.integers(0, healthy.size, COLUMNS)
             currents = healthy[pick].copy()
