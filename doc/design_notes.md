@@ -257,7 +257,7 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 #### Not run
 
-The screen bench was run with the change only in the five corner runs above and in samples 1 to 6 at fast, 125 C with the defect on column 9, all with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above.
+The screen bench was run with the change only in the five corner runs above and in samples 1 to 6 at fast, 125 C with the defect on column 9, all with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above, except that `screen_second`, a schematic copy of the screen bench, was run while the stimulus still named the cells' nodes hierarchically. Since the macro benches moved to the drawn column the stimulus names them as the flat extraction does (xb0_q), so that copy no longer sets the array's state until it takes the drawn column as well.
 
 ## Read sense trip point
 
