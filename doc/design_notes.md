@@ -177,7 +177,7 @@ An idle array of 16 columns (about 2,300 devices) costs 7.2 us of CPU per device
 - The StrongARM takes about 3.6 fC from each input as it strobes, and SOUT is driven through megohms. On the sensor and latch alone, with 40 nA into SBUS, a strobe pulled SOUT down by 123 mV at tt, 25 C and by 60 mV at ff, 125 C, and the search found the kicked level. A 2 pF MIM capacitor (36 by 36 um) on SOUT holds the dip to 1.8 mV at tt, 25 C (0.94 pF gave 3.6 mV). The settling from a bitline at VDD grew from 0.48 to 5.9 us to 10.2 to 62.2 us, worst at slow, 125 C (sensor bench, `signoff sim ... sensor`), inside the 100 us dwell. A push-pull output stage would hold SOUT without slowing it, but it is not built (see Sensor gain stages).
 - With a 2 ns maximum step ngspice flipped 0.5 mV latch decisions. The latch benches use 20 to 50 ps around the strobe edge.
 - The SR latch came out of the operating point with FLAG and FLAGB both at 0.6 V, drawing 33 uA. Every bench sets them with .ic.
-- 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail give 0.36 to 0.48 mV rms.
+- 40 fF on the StrongARM's integrating nodes gave 0.61 mV rms (an estimate from .noise at tt). 150 fF MIM and a 0.3/1 um tail gave 0.40 to 0.54 mV rms with the sensor as the source. The present latch is described under "StrongARM latch".
 
 ## Sensor gain stages
 
@@ -204,59 +204,101 @@ The cause is common to every single-ended chain. The stack adds four subthreshol
 
 ### Benches of the present sensor
 
-The kick bench (`signoff sim signoff/akeleakscreen.toml kick`) selects one column, puts 80 nA into ICAL, sets VTH to the settled SOUT and strobes once for 80 ns. Its post reports SOUT before the strobe, the time from the strobe to the point where the latch outputs stand half a supply apart, and the change of SOUT at that point, at its largest during the strobe and 20 ns after the strobe falls. The 2 pF MIM holds it within 2 mV at every corner at 25 and 125 C (schematic, `--corner C --at temp=T`).
+The kick bench (`signoff sim signoff/akeleakscreen.toml kick`) selects one column, puts 80 nA into ICAL, sets VTH to the settled SOUT and strobes once for 80 ns. Its post reports SOUT before the strobe, the time from the strobe to the point where the latch outputs stand half a supply apart, and the change of SOUT at that point, at its largest during the strobe and 20 ns after the strobe falls. With the present latch the 2 pF MIM holds it within 1.76 mV at every corner at 25 and 125 C (schematic, `--corner tt,slow,fast,sf,fs --at temp=25,125`). The sign of the largest change turns positive at fast and at fs, 125 C, where the cancelling devices return their charge before the input devices' drains have fallen.
 
 | Corner | SOUT | Decision | At the decision | Largest | 20 ns after the fall |
 | --- | --- | --- | --- | --- | --- |
-| tt, 25 C | 0.644 V | 14.7 ns | -0.85 mV | -1.56 mV | +0.24 mV |
-| tt, 125 C | 0.458 V | 25.8 ns | -0.71 mV | -1.38 mV | -0.05 mV |
-| slow, 25 C | 0.787 V | 17.7 ns | -1.04 mV | -1.63 mV | -0.08 mV |
-| slow, 125 C | 0.570 V | 31.4 ns | -0.72 mV | -1.29 mV | -0.07 mV |
-| fast, 25 C | 0.523 V | 13.0 ns | -0.70 mV | -1.30 mV | +1.22 mV |
-| fast, 125 C | 0.425 V | 18.1 ns | -0.76 mV | -1.62 mV | 0.00 mV |
-| sf, 25 C | 0.716 V | 15.6 ns | -0.97 mV | -1.70 mV | -0.10 mV |
-| sf, 125 C | 0.491 V | 29.4 ns | -0.71 mV | -1.31 mV | -0.07 mV |
-| fs, 25 C | 0.583 V | 14.6 ns | -0.85 mV | -1.62 mV | 0.00 mV |
-| fs, 125 C | 0.441 V | 22.6 ns | -0.70 mV | -1.41 mV | +0.03 mV |
+| tt, 25 C | 0.644 V | 11.1 ns | +0.58 mV | -1.48 mV | -0.10 mV |
+| tt, 125 C | 0.458 V | 19.8 ns | +0.80 mV | -1.11 mV | -0.35 mV |
+| slow, 25 C | 0.787 V | 13.1 ns | -0.71 mV | -1.76 mV | -0.51 mV |
+| slow, 125 C | 0.571 V | 23.0 ns | +0.32 mV | -1.19 mV | -0.37 mV |
+| fast, 25 C | 0.523 V | 10.3 ns | +1.21 mV | +1.62 mV | +0.80 mV |
+| fast, 125 C | 0.425 V | 14.0 ns | +1.44 mV | +1.46 mV | -0.37 mV |
+| sf, 25 C | 0.716 V | 11.7 ns | +0.27 mV | -1.59 mV | -0.54 mV |
+| sf, 125 C | 0.491 V | 21.8 ns | +0.71 mV | -1.11 mV | -0.35 mV |
+| fs, 25 C | 0.583 V | 11.3 ns | +0.67 mV | -1.43 mV | -0.41 mV |
+| fs, 125 C | 0.441 V | 17.7 ns | +0.90 mV | +1.19 mV | -0.29 mV |
 
-At fast, 25 C SOUT keeps rising after the strobe and stands 2.0 mV above its level before the strobe 100 ns after the fall. The cause has not been looked into.
+The earlier latch (2/0.26 um pair, 0.3/1 um tail, 150 fF) gave -1.29 to -1.70 mV at its largest and decided in 13.0 to 31.4 ns on the same bench.
 
-The noise estimate (`benches/strongarm_noise.sp`, not part of CI) takes the latch input from the sensor at 16 nA through a zero-volt marker source and VTH from the tester's 10 kohm and 1 pF. It gives 0.40 to 0.54 mV rms (schematic, `signoff sim` with a configuration that holds only this bench), over the 0.5 mV budget at ss.
+With the earlier latch, at fast, 25 C SOUT kept rising after the strobe and stood 2.0 mV above its level before the strobe 100 ns after the fall. The cause has not been looked into, and the present latch has not been followed that far.
 
-| Corner | 25 C | 125 C |
-| --- | --- | --- |
-| tt | 0.427 mV | 0.477 mV |
-| slow (ss, 1.08 V) | 0.521 mV | 0.539 mV |
-| fast (ff, 1.32 V) | 0.399 mV | 0.496 mV |
-| sf | 0.446 mV | 0.495 mV |
-| fs | 0.415 mV | 0.462 mV |
+The noise estimate (`benches/strongarm_noise.sp`, not part of CI) takes the latch input from the sensor at 16 nA through a zero-volt marker source and VTH from the tester's 10 kohm and 1 pF. With the present latch it gives 0.35 to 0.46 mV rms (schematic, `signoff sim benches/studies.toml strongarm_noise --corner tt,slow,fast,sf,fs --at temp=25,125`), inside the 0.5 mV budget at every corner. The earlier latch's figures from the same bench stand beside them.
 
-At ss the earlier deck, with both inputs from 100 ohm, gives 0.476 mV at 25 C and 0.481 mV at 125 C, and the sensor with VTH from 100 ohm gives 0.517 and 0.535 mV. The excess therefore comes from the sensor, about 0.2 mV rms added in quadrature at ss, 25 C, and not from the tester's network on VTH.
+| Corner | 25 C | 125 C | Earlier latch, 25 C | Earlier latch, 125 C |
+| --- | --- | --- | --- | --- |
+| tt | 0.372 mV | 0.420 mV | 0.427 mV | 0.477 mV |
+| slow (ss, 1.08 V) | 0.442 mV | 0.459 mV | 0.521 mV | 0.539 mV |
+| fast (ff, 1.32 V) | 0.351 mV | 0.398 mV | 0.399 mV | 0.496 mV |
+| sf | 0.389 mV | 0.426 mV | 0.446 mV | 0.495 mV |
+| fs | 0.357 mV | 0.404 mV | 0.415 mV | 0.462 mV |
+
+For the earlier latch at ss, a deck with both inputs from 100 ohm gave 0.476 mV at 25 C and 0.481 mV at 125 C, and the sensor with VTH from 100 ohm gave 0.517 and 0.535 mV. The sensor therefore adds about 0.2 mV rms in quadrature at ss, 25 C, and the tester's network on VTH adds little. Note that the estimate holds STB where the reset devices carry the pair's current, so their noise is counted although they are off during a real integration. At that point the reset PMOS has about half the transconductance of an input device (27 against 52 uS at 1.9 uA, ss, 25 C, from the operating point of the bench's deck run by hand with ngspice).
 
 The sensor bench at the crossing corners (`signoff sim signoff/akeleakscreen.toml sensor --corner slow --at temp=-40`, and `--corner fast --at vdd=1.08 --at temp=125`) gave 32.7 mV per doubling and 274.7 us of settling at ss, 1.08 V, -40 C, below the slope row and over the settling row although no row names -40 C, and 63.7 mV and 12.0 us at ff, 1.08 V, 125 C.
 
 The planted fault draws the tuning diode MNTA and MNTB at 20 um instead of 2 um (`tests/cases/tuning_width.patch`). On a patched copy the sensor bench gave 36.0 mV per doubling at fast, 125 C, against 64.7 mV without it, so the slope row catches it there. The other nine pairs stayed between 41.8 and 58.5 mV.
 
-The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9.5 minutes a run) holds one column with 80 nA into ICAL and searches the VTH at which the latch toggles, twice, each probe strobe following a strobe that decided 1 or 0. Each probe pair is its own transient from the operating point, with ten probes over 32 mV (31 uV resolution). Thresholds are given as VTH minus SOUT at the toggle, and their difference is converted to current with the sensor's local transimpedance, from the operating points at 80 and 90 nA into ICAL.
+The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9.5 minutes a run) holds one column with 80 nA into ICAL and searches the VTH at which the latch toggles, twice, each probe strobe following a strobe that decided 1 or 0. Each probe pair is its own transient from the operating point, with ten probes over 32 mV (31 uV resolution). Thresholds are given as VTH minus SOUT at the toggle, and their difference is converted to current with the sensor's local transimpedance, from the operating points at 80 and 90 nA into ICAL. Figures are from the present latch (schematic), with the earlier latch's difference in the last column.
 
-| Corner | SOUT | Transimpedance | After a 1 | After a 0 | Difference |
-| --- | --- | --- | --- | --- | --- |
-| tt, 25 C | 0.644 V | 8.61 mV/nA | +0.516 mV | +0.328 mV | 0.19 mV, 0.022 nA |
-| fast, 125 C | 0.425 V | 2.81 mV/nA | +0.172 mV | +0.047 mV | 0.13 mV, 0.044 nA |
+| Corner | SOUT | Transimpedance | After a 1 | After a 0 | Difference | Earlier latch |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 25 C | 0.644 V | 8.62 mV/nA | +0.578 mV | +0.203 mV | 0.38 mV, 0.044 nA | 0.19 mV |
 
-Without mismatch the previous decision therefore moves the toggle point by four to six steps of the search. In mismatch it can move it by 5 mV. The same bench in four mismatch samples at fast, 125 C (`signoff sim benches/studies.toml toggle --corner fast --at temp=125 --samples 4`, schematic) gave:
+The same bench in four mismatch samples at fast, 125 C (`signoff sim benches/studies.toml toggle --corner fast --at temp=125 --samples 4`) gave:
 
-| Sample | SOUT | Transimpedance | After a 1 | After a 0 | Difference |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 0.350 V | 6.40 mV/nA | -6.52 mV | -11.45 mV | 4.94 mV, 0.771 nA |
-| 2 | 0.453 V | 2.40 mV/nA | +1.61 mV | +1.52 mV | 0.09 mV, 0.039 nA |
-| 3 | 0.368 V | 5.55 mV/nA | -7.02 mV | -7.20 mV | 0.19 mV, 0.034 nA |
-| 4 | 0.447 V | 2.51 mV/nA | +1.36 mV | +1.11 mV | 0.25 mV, 0.099 nA |
+| Sample | SOUT | Transimpedance | After a 1 | After a 0 | Difference | Earlier latch |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 0.350 V | 6.40 mV/nA | -4.05 mV | -4.27 mV | 0.22 mV, 0.034 nA | 4.94 mV |
+| 2 | 0.453 V | 2.40 mV/nA | +2.30 mV | +2.02 mV | 0.28 mV, 0.117 nA | 0.09 mV |
+| 3 | running | | | | | 0.19 mV |
+| 4 | running | | | | | 0.25 mV |
 
-The latch's own offset (-11.5 to +1.6 mV) is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and in sample 1, where SOUT sits lowest (0.35 V, near the bottom of the NMOS input pair's range), it is 4.94 mV or 0.77 nA. The spread over the four samples is 2.38 mV, 0.36 nA in one sigma. This is the size of the 5 mV move within a run that the screen's mismatch runs showed, so the latch's memory at a low input level is a likely part of it. A sensor output nearer mid-supply, which the gain stages would give, is the fix in view.
+The latch's own offset is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and it stays under 0.4 mV in the runs above, inside the 1 mV that the screen's error budget allows. Part of it comes from the bench. The tester moves VTH by 30 mV to the probe level 54 ns before the probe strobe, and through 10 kohm and 1 pF VTH still stands about 0.14 mV short of the probe level, on the side of the first level. That alone makes a difference of about +0.3 mV, the sign that every run shows. The screen moves VTH microseconds before a strobe and has no such term.
 
 The noise bench runs from the same configuration (`signoff sim benches/studies.toml strongarm_noise --corner C --at temp=T`).
 
+
+## StrongARM latch
+
+The latch compares SOUT with VTH at each rising edge of STB. It is a StrongARM with an NMOS input pair of 4/0.26 um, a 0.6/0.5 um tail and about 380 fF of MIM (16 by 16 um) on each integrating node. Its outputs reach the NOR latch through inverters that trip near 0.6 VDD. Six NMOS with source and drain tied together cancel most of the charge that a decision takes from the inputs. Each input carries one 2/0.52 um device whose channel lies on ONB and one on OPB. Exactly one of ONB and OPB rises at each decision, whichever way it goes, and that device then gives back about the channel charge and drain overlap that the input device's gate took while its drain and source fell to VSS. A 0.5/0.26 um device on STB does the same for part of the step of the tail node at the strobe edge. No path carries current while STB is low, because the tail is off, ON and OP stand at VDD and the cancelling devices have no drain-source voltage.
+
+The speed bench (`benches/strongarm_speed.sp`, `signoff sim benches/studies.toml strongarm_speed --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, outside CI) drives the latch from the sensor at 80 nA into ICAL without a column, so SOUT sits lower than in the screen (0.29 V at fast, 125 C). It strobes once with SOUT 1 mV above VTH and once 1 mV below, and reports the time from the strobe to FLAG rising and to OPB rising, the lowest level of the losing output as a share of the supply, and the latch's own supply current while STB is low.
+
+| Corner | SOUT | FLAG after +1 mV | OPB after -1 mV | Loser lowest | Current, STB low |
+| --- | --- | --- | --- | --- | --- |
+| tt, 25 C | 0.643 V | 10.8 ns | 10.7 ns | 0.77 VDD | 0.27 nA |
+| tt, 125 C | 0.417 V | 21.0 ns | 20.7 ns | 0.81 VDD | 12.1 nA |
+| slow, 25 C | 0.787 V | 13.0 ns | 12.8 ns | 0.74 VDD | 0.03 nA |
+| slow, 125 C | 0.571 V | 21.4 ns | 21.1 ns | 0.76 VDD | 2.2 nA |
+| fast, 25 C | 0.517 V | 10.1 ns | 10.0 ns | 0.81 VDD | 2.1 nA |
+| fast, 125 C | 0.287 V | 23.8 ns | 23.2 ns | 0.86 VDD | 59.1 nA |
+| sf, 25 C | 0.716 V | 11.3 ns | 11.2 ns | 0.76 VDD | 0.41 nA |
+| sf, 125 C | 0.494 V | 19.8 ns | 19.5 ns | 0.80 VDD | 16.6 nA |
+| fs, 25 C | 0.580 V | 10.8 ns | 10.7 ns | 0.78 VDD | 0.38 nA |
+| fs, 125 C | 0.352 V | 23.4 ns | 22.9 ns | 0.82 VDD | 13.9 nA |
+
+The current while STB is low is off leakage, mostly of the tail and the input pair. A copy of the bench with the earlier latch read 0.21, 7.0, 1.7 and 37.9 nA at tt and fast, 25 and 125 C.
+
+### Earlier latch at a low input level
+
+The earlier latch had a 2/0.26 um pair, a 0.3/1 um tail, 150 fF on each integrating node and buffers with a low trip point. Its 4.94 mV toggle move in mismatch sample 1 at fast, 125 C was not a memory of the latch itself. A copy of the toggle bench that holds the probe 9 mV below SOUT and saves the waveforms (run by hand through `signoff sim`, schematic, not kept) gave the same ON and OP during the probe strobe after either previous decision, within 1 mV. The tail node stood at 0.11 V, so the input devices had 0.24 V of gate drive, and the winning output followed its 150 fF node down at about 25 mV/ns. 29 ns into the 30 ns strobe ON stood at 0.58 V and the buffer behind it had reached only 0.37 V, so FLAG kept the previous decision over a band of about 5 mV. On the speed bench the same latch did not set FLAG within 35 ns with 1 mV at fast and fs, 125 C, and took 29.1 ns at tt, 125 C and 27.9 ns at slow, 125 C.
+
+The trials that led to the present latch are listed below. Each changed the earlier latch as stated, and the figures come from the speed bench at 125 C (time to FLAG with 1 mV, from its first form, which strobed only with SOUT above VTH), the noise bench at slow (ss, 1.08 V) and the kick bench (schematic, `signoff sim`). A dash marks a figure that was not run.
+
+| Trial | FLAG at 125 C, fast / fs / tt / slow | Noise at slow, 25 / 125 C | Largest kick | Outcome |
+| --- | --- | --- | --- | --- |
+| buffers 0.9/0.13 um PMOS, 0.3/0.13 um NMOS | 30.0 / 29.4 / 26.3 / 27.5 ns | - | - | the integration itself is too slow |
+| as above, tail 1/0.26 um | 10.8 / 10.0 / 8.4 / 7.0 ns | 0.735 / 0.660 mV | - | fast, but the integration at high input levels is too short for the noise |
+| buffers, tail 0.6/0.5 um, pair 4/0.26 um | 10.6 / 10.4 / 9.6 / 9.5 ns | 0.560 / 0.542 mV | -3.29 mV (slow, 25 C) | the wider pair doubles the kick |
+| buffers, tail 0.6/0.5 um, pair 2/0.13 um | none / 24.8 / 19.4 / 15.7 ns | 0.568 / 0.511 mV | - | the short device has the higher threshold (reverse short-channel effect) |
+| pair 4/0.26 um with the 2/0.52 um cancelling devices | - | - | -2.01 mV (slow, 25 C) | the step after a decision falls to 0.2 to 0.4 mV, the peak before it stays |
+| as above, STB devices, 250 fF | 16.5 / 16.4 / 14.9 / 15.1 ns | 0.494 / 0.496 mV | -1.83 mV (slow, 25 C) | noise too close to the budget |
+| as above, tail 0.4/0.5 um, 294 fF | 23.5 / 23.4 / 21.3 / 22.6 ns | 0.458 / 0.478 mV | - | slower for little noise |
+| as above, pair 6/0.26 um, 250 fF | 13.8 / 14.0 / 13.0 / 13.7 ns | 0.473 / 0.482 mV | - | not kept, since the kick before the decision grows with the pair |
+| tail 0.6/0.5 um, pair 4/0.26 um, 380 fF (present) | 23.8 / 23.4 / 21.0 / 21.4 ns | 0.442 / 0.459 mV | -1.76 mV (slow, 25 C) | kept |
+
+The noise falls more slowly than the integrating capacitance rises (0.494 to 0.442 mV at ss, 25 C for 250 to 380 fF). The sensor's share, which the latch does not set, is the likely cause, but it has not been separated. On the screen bench the present latch took 4,836 timepoints and 273 s at tt, 25 C and 4,966 timepoints and 253 s at fast, 125 C, with 0 wrong flags and 16 read in both (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, and likewise at fast, 125 C, schematic, two runs at once on a shared machine). The earlier latch took 4,543 and 4,817 timepoints. Thresholds A and B at tt, 25 C are 0.72481 and 0.64395 V, within 0.04 mV of those of the earlier latch. The sensor bench's settling at slow, 125 C moved from 62.2 to 62.9 us with the larger input capacitance.
 
 ## Screen search
 
