@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 500 -100 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -100 0 0 {name=MIA l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.306p as=0.306p pd=2.48u ps=2.48u}
-T {output buffers trip near 0.6 VDD, so a winner that rides on its 380 fF node sets FLAG early; the loser dips to 0.77 VDD at worst} 860 -160 0 0 0.2 0.2 {}
+T {output buffers 0.9/0.3 trip at 0.51 to 0.58 VDD, so a winner that falls with its 380 fF node sets FLAG in time; the loser dips to 0.74 VDD at worst} 860 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 840 -130 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l46 sig_type=std_logic lab=ONB}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l47 sig_type=std_logic lab=ON}
@@ -189,7 +189,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 140 710 0 1 {name=l95 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 140 770 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {kick cancel, 2/0.52 holds the gate-channel charge of one input device and half its drain overlap, so the step on SOUT and VTH after a decision is within 0.5 mV} 520 680 0 0 0.2 0.2 {}
+T {kick cancel 2/0.52: the gate area of one input device at half its width, so its channel and two overlaps return what that gate takes in a decision. one of ONB and OPB rises at every decision} 520 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 740 0 0 {name=MKA l=0.52u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 840 920 0 1 {name=l109 sig_type=std_logic lab=OPB}
 C {devices/lab_pin.sym} 840 980 0 1 {name=l110 sig_type=std_logic lab=OPB}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l111 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {strobe edge cancel, 0.5/0.26 offsets part of the tail node step} -160 890 0 0 0.2 0.2 {}
+T {strobe edge cancel 0.5/0.26: offsets part of the step of the tail node} -160 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 950 0 0 {name=MKE l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.17p as=0.17p pd=1.68u ps=1.68u}

@@ -251,17 +251,17 @@ The same bench in four mismatch samples at fast, 125 C (`signoff sim benches/stu
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 0.350 V | 6.40 mV/nA | -4.05 mV | -4.27 mV | 0.22 mV, 0.034 nA | 4.94 mV |
 | 2 | 0.453 V | 2.40 mV/nA | +2.30 mV | +2.02 mV | 0.28 mV, 0.117 nA | 0.09 mV |
-| 3 | running | | | | | 0.19 mV |
-| 4 | running | | | | | 0.25 mV |
+| 3 | 0.368 V | 5.55 mV/nA | -3.61 mV | -3.86 mV | 0.25 mV, 0.045 nA | 0.19 mV |
+| 4 | 0.447 V | 2.51 mV/nA | -0.02 mV | -0.27 mV | 0.25 mV, 0.099 nA | 0.25 mV |
 
-The latch's own offset is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and it stays under 0.4 mV in the runs above, inside the 1 mV that the screen's error budget allows. Part of it comes from the bench. The tester moves VTH by 30 mV to the probe level 54 ns before the probe strobe, and through 10 kohm and 1 pF VTH still stands about 0.14 mV short of the probe level, on the side of the first level. That alone makes a difference of about +0.3 mV, the sign that every run shows. The screen moves VTH microseconds before a strobe and has no such term.
+The latch's own offset is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and it stays under 0.4 mV in the five runs, with one sigma of 0.026 mV over the four samples against 2.38 mV for the earlier latch, below the 1 mV or so that the screen's error budget asks for. The bench was not rerun at fast, 125 C without mismatch, where the earlier latch gave 0.13 mV. Part of it comes from the bench. The tester moves VTH by 30 mV to the probe level 54 ns before the probe strobe, and through 10 kohm and 1 pF VTH still stands about 0.14 mV short of the probe level, on the side of the first level. That alone makes a difference of about +0.3 mV, the sign that every run shows. The screen moves VTH microseconds before a strobe and has no such term.
 
 The noise bench runs from the same configuration (`signoff sim benches/studies.toml strongarm_noise --corner C --at temp=T`).
 
 
 ## StrongARM latch
 
-The latch compares SOUT with VTH at each rising edge of STB. It is a StrongARM with an NMOS input pair of 4/0.26 um, a 0.6/0.5 um tail and about 380 fF of MIM (16 by 16 um) on each integrating node. Its outputs reach the NOR latch through inverters that trip near 0.6 VDD. Six NMOS with source and drain tied together cancel most of the charge that a decision takes from the inputs. Each input carries one 2/0.52 um device whose channel lies on ONB and one on OPB. Exactly one of ONB and OPB rises at each decision, whichever way it goes, and that device then gives back about the channel charge and drain overlap that the input device's gate took while its drain and source fell to VSS. A 0.5/0.26 um device on STB does the same for part of the step of the tail node at the strobe edge. No path carries current while STB is low, because the tail is off, ON and OP stand at VDD and the cancelling devices have no drain-source voltage.
+The latch compares SOUT with VTH at each rising edge of STB. It is a StrongARM with an NMOS input pair of 4/0.26 um, a 0.6/0.5 um tail and about 380 fF of MIM (16 by 16 um) on each integrating node. Its outputs reach the NOR latch through inverters of 0.9 um PMOS and 0.3 um NMOS, which trip at 0.51 to 0.58 VDD over the corners at 25 and 125 C (a DC sweep of the inverter alone, run by hand through `signoff sim`). Six NMOS with source and drain tied together cancel most of the charge that a decision takes from the inputs. Each input carries one 2/0.52 um device whose channel lies on ONB and one on OPB. Exactly one of ONB and OPB rises at each decision, whichever way it goes, and that device then gives back about the channel charge and drain overlap that the input device's gate took while its drain and source fell to VSS. A 0.5/0.26 um device on STB does the same for part of the step of the tail node at the strobe edge. No path carries current while STB is low, because the tail is off, ON and OP stand at VDD and the cancelling devices have no drain-source voltage.
 
 The speed bench (`benches/strongarm_speed.sp`, `signoff sim benches/studies.toml strongarm_speed --corner tt,slow,fast,sf,fs --at temp=25,125`, schematic, outside CI) drives the latch from the sensor at 80 nA into ICAL without a column, so SOUT sits lower than in the screen (0.29 V at fast, 125 C). It strobes once with SOUT 1 mV above VTH and once 1 mV below, and reports the time from the strobe to FLAG rising and to OPB rising, the lowest level of the losing output as a share of the supply, and the latch's own supply current while STB is low.
 
