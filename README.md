@@ -48,7 +48,7 @@ All figures but those of the drawn column are from the schematic, simulated by t
 | Read access, extracted column | 3.0 ns at most (stretch 2.0 ns) | 0.475 to 1.270 ns (worst slow, -40 C), extracted | met |
 | Model against transistors, sequencer, flow | | not built yet | open |
 
-The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget of the switches and carried in the screen's error budget). With the sensor as its source, the StrongARM's input-referred noise is 0.40 to 0.54 mV rms over the ten corner and temperature pairs and over the 0.5 mV budget at ss (0.521 mV at 25 C, 0.539 mV at 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis. The kick bench moves SOUT by 0.85 mV at the latch's decision and 1.56 mV at most during the strobe at tt, 25 C (0.76 and 1.62 mV at fast, 125 C). The screen is specified from 25 to 125 C. At -40 C the sensor's slope falls to 32.7 mV per doubling and its settling grows to 280 us (design notes, "Crossings").
+The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget of the switches and carried in the screen's error budget). With the sensor as its source, the StrongARM's input-referred noise is 0.35 to 0.46 mV rms over the ten corner and temperature pairs, inside the 0.5 mV budget (0.442 mV at ss, 25 C and 0.459 mV at ss, 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis. The kick bench moves SOUT by +0.58 mV at the latch's decision and 1.48 mV at most during the strobe at tt, 25 C (+1.44 and +1.46 mV at fast, 125 C), and 1.76 mV at most over the ten pairs (design notes, "Benches of the present sensor"). The screen is specified from 25 to 125 C. At -40 C the sensor's slope falls to 32.7 mV per doubling and its settling grows to 280 us (design notes, "Crossings").
 
 ## Commands
 
