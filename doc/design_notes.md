@@ -300,6 +300,8 @@ The trials that led to the present latch are listed below. Each changed the earl
 
 The noise falls more slowly than the integrating capacitance rises (0.494 to 0.442 mV at ss, 25 C for 250 to 380 fF). The sensor's share, which the latch does not set, is the likely cause, but it has not been separated. On the screen bench the present latch took 4,836 timepoints and 273 s at tt, 25 C and 4,966 timepoints and 253 s at fast, 125 C, with 0 wrong flags and 16 read in both (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, and likewise at fast, 125 C, schematic, two runs at once on a shared machine). The earlier latch took 4,543 and 4,817 timepoints. Thresholds A and B at tt, 25 C are 0.72481 and 0.64395 V, within 0.04 mV of those of the earlier latch. The sensor bench's settling at slow, 125 C moved from 62.2 to 62.9 us with the larger input capacitance.
 
+The screen's mismatch samples 1 and 2 at fast, 125 C (`signoff sim signoff/akeleakscreen.toml screen --corner fast --at temp=125 --samples 2`, schematic) were run with both latches. Both read 6 wrong flags in sample 1, on the same columns (3, 4, 5, 10, 13 and 14), and none in sample 2, so those wrong flags come from the column spread and not from the latch. Threshold A of sample 1 is 0.41443 V with the present latch and 0.41356 V with the earlier one. Side by side on the same machine, the corner run with the defect on column 0 took 4,966 timepoints and 257 s with the present latch and 4,817 timepoints and 224 s with the earlier one.
+
 ## Screen search
 
 - With the trapezoidal rule the screen and typical runs stopped on 'timestep too small' at strobe and clock edges. The screen procedure sets Gear integration.
