@@ -282,9 +282,9 @@ The current while STB is low is off leakage, mostly of the tail and the input pa
 
 ### Earlier latch at a low input level
 
-The earlier latch had a 2/0.26 um pair, a 0.3/1 um tail, 150 fF on each integrating node and buffers with a low trip point. Its 4.94 mV toggle move in mismatch sample 1 at fast, 125 C was not a memory of the latch itself. A copy of the toggle bench that holds the probe 9 mV below SOUT and saves the waveforms (run by hand through `signoff sim`, schematic, not kept) gave the same ON and OP during the probe strobe after either previous decision, within 1 mV. The tail node stood at 0.11 V, so the input devices had 0.24 V of gate drive, and the winning output followed its 150 fF node down at about 25 mV/ns. 29 ns into the 30 ns strobe ON stood at 0.58 V and the buffer behind it had reached only 0.37 V, so FLAG kept the previous decision over a band of about 5 mV. On the speed bench the same latch did not set FLAG within 35 ns with 1 mV at fast and fs, 125 C, and took 29.1 ns at tt, 125 C and 27.9 ns at slow, 125 C.
+The earlier latch had a 2/0.26 um pair, a 0.3/1 um tail, 150 fF on each integrating node and buffers with a low trip point. Its 4.94 mV toggle move in mismatch sample 1 at fast, 125 C was not a memory of the latch itself. A copy of the toggle bench that holds the probe 9 mV below SOUT and saves the waveforms (run by hand through `signoff sim`, schematic, not kept) gave the same ON and OP during the probe strobe after either previous decision, within 2 mV. The tail node stood at 0.11 V, so the input devices had 0.24 V of gate drive, and the winning output followed its 150 fF node down at about 25 mV/ns. 29 ns into the 30 ns strobe ON stood at 0.58 V and the buffer behind it had reached only 0.37 V, so FLAG kept the previous decision over a band of about 5 mV. On the speed bench the same latch did not set FLAG within 35 ns with 1 mV at fast and fs, 125 C, and took 29.1 ns at tt, 125 C and 27.9 ns at slow, 125 C.
 
-The trials that led to the present latch are listed below. Each changed the earlier latch as stated, and the figures come from the speed bench at 125 C (time to FLAG with 1 mV, from its first form, which strobed only with SOUT above VTH), the noise bench at slow (ss, 1.08 V) and the kick bench (schematic, `signoff sim`). A dash marks a figure that was not run.
+The trials that led to the present latch are listed below. Each changed the earlier latch as stated ("as above" adds to the row before), and the figures come from the speed bench at 125 C (time to FLAG with 1 mV, from its first form, which strobed only with SOUT above VTH), the noise bench at slow (ss, 1.08 V) and the kick bench (schematic, `signoff sim`). A dash marks a figure that was not run.
 
 | Trial | FLAG at 125 C, fast / fs / tt / slow | Noise at slow, 25 / 125 C | Largest kick | Outcome |
 | --- | --- | --- | --- | --- |
@@ -292,11 +292,11 @@ The trials that led to the present latch are listed below. Each changed the earl
 | as above, tail 1/0.26 um | 10.8 / 10.0 / 8.4 / 7.0 ns | 0.735 / 0.660 mV | - | fast, but the integration at high input levels is too short for the noise |
 | buffers, tail 0.6/0.5 um, pair 4/0.26 um | 10.6 / 10.4 / 9.6 / 9.5 ns | 0.560 / 0.542 mV | -3.29 mV (slow, 25 C) | the wider pair doubles the kick |
 | buffers, tail 0.6/0.5 um, pair 2/0.13 um | none / 24.8 / 19.4 / 15.7 ns | 0.568 / 0.511 mV | - | the short device has the higher threshold (reverse short-channel effect) |
-| pair 4/0.26 um with the 2/0.52 um cancelling devices | - | - | -2.01 mV (slow, 25 C) | the step after a decision falls to 0.2 to 0.4 mV, the peak before it stays |
+| as the third trial, with the 2/0.52 um cancelling devices | - | - | -2.01 mV (slow, 25 C) | the step after a decision falls to 0.2 to 0.4 mV, the peak before it stays |
 | as above, STB devices, 250 fF | 16.5 / 16.4 / 14.9 / 15.1 ns | 0.494 / 0.496 mV | -1.83 mV (slow, 25 C) | noise too close to the budget |
 | as above, tail 0.4/0.5 um, 294 fF | 23.5 / 23.4 / 21.3 / 22.6 ns | 0.458 / 0.478 mV | - | slower for little noise |
-| as above, pair 6/0.26 um, 250 fF | 13.8 / 14.0 / 13.0 / 13.7 ns | 0.473 / 0.482 mV | - | not kept, since the kick before the decision grows with the pair |
-| tail 0.6/0.5 um, pair 4/0.26 um, 380 fF (present) | 23.8 / 23.4 / 21.0 / 21.4 ns | 0.442 / 0.459 mV | -1.76 mV (slow, 25 C) | kept |
+| as the sixth trial, pair 6/0.26 um | 13.8 / 14.0 / 13.0 / 13.7 ns | 0.473 / 0.482 mV | - | not kept, since the kick before the decision grows with the pair |
+| as the sixth trial, 380 fF (present) | 23.8 / 23.4 / 21.0 / 21.4 ns | 0.442 / 0.459 mV | -1.76 mV (slow, 25 C) | kept |
 
 The noise falls more slowly than the integrating capacitance rises (0.494 to 0.442 mV at ss, 25 C for 250 to 380 fF). The sensor's share, which the latch does not set, is the likely cause, but it has not been separated. On the screen bench the present latch took 4,836 timepoints and 273 s at tt, 25 C and 4,966 timepoints and 253 s at fast, 125 C, with 0 wrong flags and 16 read in both (`signoff sim signoff/akeleakscreen.toml screen --corner tt --at temp=25 --at defect_column=0 --samples 0`, and likewise at fast, 125 C, schematic, two runs at once on a shared machine). The earlier latch took 4,543 and 4,817 timepoints. Thresholds A and B at tt, 25 C are 0.72481 and 0.64395 V, within 0.04 mV of those of the earlier latch. The sensor bench's settling at slow, 125 C moved from 62.2 to 62.9 us with the larger input capacitance.
 
