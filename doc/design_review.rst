@@ -120,8 +120,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 22
      - The latch's toggle point moves by 5 mV within one run. Fast, 125 C, mismatch sample 1: the search on column 0 toggles 6.2 mV below SOUT, the search on column 1 0.9 mV below it, and column 8 sets FLAG at 0.22 mV above VTH where column 2 does not at 1.43 mV. Near 30 nA and 55 mV per doubling, 5 mV is 2 nA of the 8 nA margin.
      - serious
-     - Not fixed. The toggle bench (one column, the sensor, the mirror and the latch, outside CI) in four mismatch samples at fast, 125 C moves the toggle point by 0.09 to 4.94 mV between opposite previous decisions (0.03 to 0.77 nA, one sigma 2.38 mV or 0.36 nA), the largest where SOUT sits at 0.35 V near the bottom of the latch's input range. Gain ahead of the latch and a higher output level (row 13) are not built.
-     - ``sensor_gain_stages`` and ``screen_mismatch`` in the pending list; the toggle bench's runs in the design notes ("Sensor gain stages").
+     - Fixed in the latch. The move was no memory of the latch but a slow decision: at 0.35 V the old 2/0.26 um pair had 0.24 V of gate drive, the winning output fell at 25 mV/ns, and at the 30 ns read its buffer had not switched, so FLAG kept its last value. The latch now has a 4/0.26 um pair, a 0.6/0.5 um tail, 380 fF on each integrating node, buffers that trip at 0.51 to 0.58 of VDD and kick-cancelling devices. In the same four samples the toggle point moves by 0.22 to 0.28 mV (one sigma 0.026 mV), and 0.38 mV at tt, 25 C. The latch decides 1 mV within 10.0 to 23.8 ns at every corner, its noise estimate is 0.351 to 0.459 mV rms and the kick stays within 1.76 mV.
+     - The toggle, speed, noise and kick benches (design notes, "StrongARM latch"); ``screen_mismatch``.
    * - 23
      - The bitline is measured near the supply. SBUS sits at 1.074 to 1.095 V while columns are strobed at fast, 125 C, where every read stack leaks at its largest drain bias. With the bitline at 0.75 V a column's 16 cells leak 23.8 to 27.2 nA (sigma 2.2 to 3.7 nA over 16 columns in four draws) and its precharge PMOS adds 6.0 to 6.3 nA. A drain of 0.25 V cuts a 0.3/0.13 um device's off current by 40 % at the same relative spread, and a longer device leaks more.
      - serious
@@ -175,8 +175,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 33
      - The error budget of the change stays short of 4 sigma. Carrying the toggle move (1.37 nA for 5 mV at 21 nA and 55 mV per doubling, 1.90 nA at 40 mV), the mirror's 0.21 nA and the cascode's 0.8 nA leaves 6.0 to 6.4 nA of margin, 2.8 to 3.2 sigma, and a 36 to 61 % chance of a wrong flag in the 50 samples (a numpy draw of the study's figures, not a circuit run).
      - serious
-     - Not built. Every systematic term is carried in the budget, and the toggle move must come down to about 1 mV at SOUT before the change is built.
-     - The toggle bench on the final sensor, then ``screen_mismatch``.
+     - Not built. Every systematic term is carried in the budget, and the toggle move must come down to about 1 mV at SOUT before the change is built. The redesigned latch moves it by 0.22 to 0.28 mV in the four samples at fast, 125 C (row 22). The second proposal carries every term and reaches 3.69 sigma for columns 2 to 15 and 3.20 for columns 0 and 1 (design notes, "Second proposal").
+     - The toggle bench at the second proposal's lower SOUT level, then ``screen_mismatch``.
    * - 34
      - The bias line as proposed can only source. At sf, 1.08 V, 125 C a column at 0.25 V sources 0.38 nA, because its precharge PMOS leaks more than its cells, so 15 columns push the line to about 0.5 V.
      - moderate
