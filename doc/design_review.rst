@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17), and so was the screen tester once its search had moved into the netlist (rows 21 to 25). The review of the first circuit also named five smaller cases (rows 26 to 30). The change proposed by the column leakage study, a bitline held at 0.25 V while measured, was reviewed before it was built by a reviewer who had no part in it, from the specification, the plan and the study (rows 31 to 40), and it was not built. Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases by reading and arithmetic. A second reading of the plan added three cases (rows 18 to 20). The first circuit, once landed, was read in the same way from its netlists, benches and CI logs (rows 11 to 17), and so was the screen tester once its search had moved into the netlist (rows 21 to 25). The review of the first circuit also named five smaller cases (rows 26 to 30). The change proposed by the column leakage study, a bitline held at 0.25 V while measured, was reviewed before it was built by a reviewer who had no part in it, from the specification, the plan and the study (rows 31 to 40), and it was not built. A second proposal, which answers those rows, was reviewed in the same way (rows 41 to 44), and it is not built either. Each case below changed the plan or the design. The last column names the bench or item that covers it, and the pending list in ``signoff/pending`` names what is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,23 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - minor
      - Not built. State a setup of at least 1 ns from TM low to the first access.
      - A read right after TM falls at slow, 125 C.
+   * - 41
+     - Second proposal: the reference is calibrated at a lower bitline than it is judged at. At ff, 1.32 V, 125 C the mirror's 8 nA pulls SBUS from 281.8 to 262.5 mV during the search, where the reference's cells leak 0.408 nA less (sigma 0.011 nA over 320 columns). The threshold lies 0.41 nA lower than the budget assumes, the healthy-side margin falls from 7.40 to 6.99 nA (3.48 sigma for columns 2 to 15, 3.01 for columns 0 and 1), and the chance of a wrong flag in the 50 samples at 125 C rises from 14 to 26 %.
+     - serious
+     - Not built. Sink the mirror at SIN above the cascode, so that the search runs at the column's own strobe level, and redo the settling runs, since the park now empties a bitline left at VDD. Otherwise carry the term.
+     - ``frontend`` with real cells in place of the ideal sink, then ``screen_mismatch``.
+   * - 42
+     - Second proposal: its screen copy no longer runs, and its mirror figures are those of the replaced mirror. Since the macro benches took the drawn column the stimulus names the cells' nodes flat (xb0_q), and ``screen_second`` stops on 258 ``.ic`` lines. On the 55-device mirror the front end gives -1.39 % and 0.27 nA at fast, 125 C against the quoted -2.05 % and 0.20 nA.
+     - moderate
+     - Not built. Give the study copy its own array state or the drawn column, and rerun the study on the present mirror. The healthy-side margin moves from 7.41 to 7.40 nA.
+     - ``make bias-study``.
+   * - 43
+     - The toggle bench reads 0.0 mV where the latch's offset lies outside its 32 mV window. At fast, 125 C, mismatch sample 1, with a sink of 12.4 or 28.9 nA plus 8 nA in place of the column, both searches end at -15.98 mV. A 128 mV window puts the toggle point at -18.6 to -19.3 mV and the move at 0.50 and 0.56 mV.
+     - moderate
+     - Not fixed. Centre the window with a coarse search first, and fail a result within one step of either edge. The toggle figures of the latch (0.22 to 0.28 mV in samples 1 to 4) lie inside the window.
+     - The toggle bench in 20 or more samples at the proposal's SOUT level.
+   * - 44
+     - Second proposal: the calibration mirror misses the 3 % ratio budget at the search level. With SBUS at 215 to 315 mV, 20 samples at fast, 125 C give ratios 3.6 % low to 0.1 % high (the 165-device mirror 4.4 % low). The share of the low level and that of plain mismatch were not separated.
+     - moderate
+     - Not built. The mirror's output at SIN (row 41), or carry the worst sample in the budget.
+     - The sensor bench's mirror ratio in 50 samples.
