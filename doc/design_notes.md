@@ -259,6 +259,11 @@ A window of 4 nA, half of the 8 nA step, sends 8 % of healthy runs to the lower 
 
 The screen bench was run with the change only in the five corner runs above and in samples 1 to 6 at fast, 125 C with the defect on column 9, all with today's judging. The sensor bench and the whole `screen_mismatch` row were not run with it. The toggle move is the assumed 1 mV, at a SOUT level that the toggle bench has not seen. The error budget exists only at fast, 125 C, the level runs only there, the column-change deck only without mismatch, and the settling decks in four samples at two corners. The bias line's stability was shown by load steps only, not by an AC run. The slow ramp of TMD through the switches' gates is a place where a bench can still stop on an oversized step, as the settling deck did at slow, 125 C without its corners on TM. The whole macro's operating point at slow, -40 C was not tried, the resistive defect was an operating point and not a screen run, the read sense was not gated, and the read bench was not run with the NMOS switches on RBL. `make bias-study` repeats every run above, except that `screen_second`, a schematic copy of the screen bench, was run while the stimulus still named the cells' nodes hierarchically. Since the macro benches moved to the drawn column the stimulus names them as the flat extraction does (xb0_q), so that copy no longer sets the array's state until it takes the drawn column as well.
 
+
+#### Review of the second proposal
+
+The second proposal was reviewed before it was built, from the specification, the plan and this study, with runs on a copy of the study. It failed on one serious case and three moderate ones (rows 41 to 44 of the review table). The mirror's 8 nA lowers SBUS by 19 mV during the reference's search at fast, 125 C, so the reference is calibrated 0.41 nA below its own level at the strobe. Carried in the budget, this leaves 3.48 sigma for columns 2 to 15 and 3.01 for columns 0 and 1, and a 26 % chance of a wrong flag in the 50 samples at 125 C. The review also found the mirror at 3.6 % low at the search level in 20 samples, the study's screen copy unable to run on the flat stimulus names, and the toggle bench reading 0.0 mV where an offset falls outside its window. Sinking the mirror at SIN, above the cascode, would put the search at the strobe's level and lift the mirror out of its low-output region. That was not simulated, and the settling runs would have to be redone with it. The change is not built, and `screen_mismatch` stays in the pending list.
+
 ## Read sense trip point
 
 The first read sense had a wide NMOS under a narrow PMOS and tripped at 0.42 of VDD. That is the wrong way round for a high trip point. A 2 um PMOS over two 0.15 um NMOS in series now trips at 0.56 (ss, 1.08 V, -40 C) to 0.66 (ff, 1.32 V, 125 C) of VDD. The architecture asks for 0.6 to 0.75, which the slow corner misses by 0.04. A wider PMOS (3 um) gains only 0.01 at ss and adds load on RBL. The read path still meets its budget at ss, because the column gives RD 0.37 ns after RWL (see below).
