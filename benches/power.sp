@@ -44,6 +44,9 @@ RICAL ical 0 1k
 * the default solver stays, because with klu and the 0 v meter in the supply the operating
 * point fails at tt and ngspice falls back to a transient one
 
+* on the drawn column the trapezoidal rule stopped on 'timestep too small' at a clock edge (83.7 ns)
+.option method=gear
+
 .control
 set num_threads=1
 save v(clk) i(vmeter) v(vdd_source)

@@ -605,6 +605,10 @@ At ss, 1.08 V, -40 C the operating point of the whole macro did not converge. Dy
 
 Every clock and input edge is a PWL breakpoint after which ngspice restarts from a small step, so a 200 MHz cycle costs about 63 timepoints whatever the maximum step. The 1 ns maximum step bound only in the high phase of the 1 MHz read, where nothing switches. With a 10 ns maximum step a tt run has 6,242 timepoints instead of 7,202, and with KLU it costs 641 s of CPU instead of about 19 minutes. On 60 ns of the bench KLU cut the factor time from 8.5 to 2.8 s and the operating point from 51 to 26 s, with the same timepoints. The read bench also runs on KLU, with the same figures and timepoints as before. The power bench keeps the default solver, because with KLU and the 0 V meter in its supply the operating point fails at tt and ngspice falls back to a transient one. A trtol of 14 saved another 20 % on a 60 ns run, but a whole run at tt stopped at 1.469 us on 'timestep too small' at a clock edge, so trtol stays at its default. Gear integration took more timepoints (906 against 739 on 60 ns).
 
+## Power bench on the drawn column
+
+In the CI run of a924177 the power bench at tt stopped on 'timestep too small' 83.7 ns into its run, at a clock edge ("trouble with node clk"), with the trapezoidal rule and the default solver. It had run through on the drawn column before the row estimates were dropped and the latch was redesigned (0.3445 mW, see "Macro benches on the drawn column"). A copy of the stopped deck with Gear integration runs to the end and gives 282.1 uA from the supply, and the same with a 1e12 ohm shunt as well (ngspice on copies of the signoff deck). The bench now sets Gear, as the checkerboard does, and gives 0.3385 mW at tt (`signoff sim signoff/akeleakscreen.toml power --corner tt`, extracted column).
+
 ## Hold bench
 
 - A bench source on the instance's inner net (xcell.q) works in ngspice 45, but mismatch is drawn per instance, so both butterfly curves come from one instance. Each storage node has its own force source behind a resistor that is switched between 10 mohm and 1e15 ohm with alter.
@@ -644,21 +648,21 @@ Measured on the first 0.3 ms of a screen run at tt, 25 C with the new mirror (`r
 
 ## CPU by bench
 
-One run on one core (schematic, the read column's read bench extracted), from the CI run of this design (`.ci/run` on a clean clone of 7b1f899, empty HOME, 8 cores, nothing else running, 17:08:27 to 18:41:03 UTC). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores. The machine runs eight simulations at once, so timepoints compare better than seconds.
+One run on one core, every macro bench on the extracted column, from the CI run of a924177 (`.ci/run` on a clean clone, empty HOME, 8 cores, 22:26:33 to 00:03:04 UTC). For its first 35 minutes a review of the second bitline-bias proposal ran up to two simulations beside it, so the first screen runs are somewhat slow (the corner run at tt, 25 C took 339 s against 233 to 300 s for most). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores.
 
 | Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes |
 | --- | --- | --- | --- | --- |
 | hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s | two DC sweeps of 2 mV | 2 |
-| sensor | 10 | 7 to 9 s | 406 in the settling transient | 1 |
-| read | 10 | 52 to 64 s on KLU | 276 to 308 | 10 |
-| checkerboard | 5 | 729 to 787 s on KLU and Gear with a 10 ns maximum step | not printed | 64 |
-| power | 1 | 195 s | 1,312 | 3 |
-| screen | 120 | 222 to 298 s CPU on KLU in the 119 runs that finished (20 corner runs 222 to 275 s); the stopped run 123 s | 4,376 to 4,817 in the runs that finished | 509 |
-| typical | 1 | 889 s CPU on KLU with a 1e12 ohm shunt | 10,819 | 15 |
-| faults of the macro | tuning width (sensor, 10 runs) and read wordline driver (read, 10 runs) | 162 s wall | | about 12 |
-| read, extracted column | 10 | 46 to 62 s | | 9 |
+| sensor | 10 | 5 to 10 s | | 1 |
+| read | 10 | 77 to 98 s on KLU | | 14 |
+| checkerboard | 5 | 812 to 872 s on KLU and Gear with a 10 ns maximum step | not printed | 70 |
+| power | 1 | 210 s, stopped at 83.7 ns on the trapezoidal rule (see "Power bench on the drawn column") | | 4 |
+| screen | 120 | 233 to 339 s CPU on KLU in the 118 runs that finished; the two stopped runs 157 and 166 s | 4,707 to 4,980 in the runs that finished | 526 |
+| typical | 1 | 857 s CPU on KLU with a 1e12 ohm shunt | 10,973 | 14 |
+| faults of the macro | tuning width (sensor, 10 runs) and read wordline driver (read, 10 runs) | 158 s wall | | about 12 |
+| read, extracted column (`signoff/read_column.toml`) | 10 | 50 to 65 s | | 10 |
 
-The whole `.ci/run` took 93 minutes on 8 cores, of which `signoff run` took 5,543 s of wall time and 37,480 s of user and 106 s of system CPU (626 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 81 % of it. Against the CI run of 7ba8d24 (555 core-minutes, 83 minutes) the checkerboard grew by 17 core-minutes with Gear, the screen by 37 with the strobe's new corners (after the shorter search had taken off 9 to 14 %), and the drawn column's read bench and the two faults add about 21. The typical run started at 18:21:39, 73 minutes into the signoff run, and ran alone for most of its 15 minutes.
+The whole `.ci/run` took 97 minutes on 8 cores, of which `signoff run` took 5,778 s of wall time and 38,420 s of user and 105 s of system CPU (642 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 82 % of it. Against the CI run of 7b1f899 (626 core-minutes) the screen grew by 17 core-minutes, because the redesigned latch costs about 15 % more CPU a run and the shorter calibration mirror saves about 7 %, and the checkerboard and read by 10 with the drawn column. The typical run started at 23:44:12, 77 minutes into the signoff run.
 
 ## Own layout rule script
 
