@@ -30,25 +30,25 @@ Every block is a transistor-level schematic simulated in ngspice 45. One read co
 
 ## Results
 
-All figures but those of the drawn column are from the schematic, simulated by the benches at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. Every figure comes from the `signoff run` that `.ci/run` made on a clean clone of 7b1f899, which CI repeats on each landing. That run simulated the read column as a schematic in the macro's benches. The macro's benches now simulate the extracted column, and their figures at one corner each are in the design notes (Drawn read column).
+Every macro bench simulates the drawn read column, extracted for capacitance, with the other blocks as schematics, at the corners that the rows name (tt 1.20 V; slow ss 1.08 V; fast ff 1.32 V; sf 1.08 V; fs 1.32 V). The screen and sensor rows run each corner at 25 and 125 C, the read and hold rows at -40 and 125 C. The figures come from the `signoff run` that `.ci/run` made on a clean clone of a924177, except power, whose bench stopped in that run and was rerun on Gear alone (`signoff sim signoff/akeleakscreen.toml power --corner tt`). The hold and write margin benches hold one bitcell, a schematic.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
-| Read access, clock edge to Q | 3.0 ns at most | 0.42 to 1.10 ns (worst slow, -40 C) | met |
+| Read access, clock edge to Q | 3.0 ns at most | 0.454 to 1.237 ns (worst slow, -40 C), extracted column | met |
 | Read access, stretch | 2.0 ns at most | as above | met (stretch) |
-| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at every corner | met |
-| Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C) | met |
-| Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.3 mV (slow, 25 C) to 66.3 mV | met |
-| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.2 to 62.2 us (worst slow, 125 C) | met |
-| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs | met |
-| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in all 50 samples at 25 C; 0 in 27 and 1 to 6 wrong flags in 22 of 49 samples at 125 C; sample 21 at 125 C stops on timestep too small | open: column leakage spread |
-| Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.327 mW (tt) | met |
-| Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags, 16 flags read | met |
-| Drawn read column, DRC and LVS | 0 violations, a match | 0 violations, 141 devices and 40 ports match; the project's own LU.b and wide-metal script finds 0 violations | met (`signoff/read_column.toml` ends SIGNOFF PASS) |
-| Read access, extracted column | 3.0 ns at most (stretch 2.0 ns) | 0.475 to 1.270 ns (worst slow, -40 C), extracted | met |
+| Checkerboard and inverse at 200 MHz, then other words and a 1 MHz read | 0 errors, 512 bits or more | 0 of 784 at every corner, extracted column | met |
+| Hold SNM at 1.08 V, lowest of 50 samples | 130 mV at least | 361.7 mV (fast, 125 C), schematic | met |
+| Sensor slope, least over 2 to 64 nA | 40 mV per doubling at least | 46.4 mV (slow, 25 C) to 66.2 mV | met |
+| Sensor settling from RBL at VDD, 2 nA of ICAL | 100 us at most | 10.4 to 55.4 us (worst slow, 125 C), extracted column | met |
+| Screen, defect on column 0 and on column 9 | 0 wrong flags, 16 read | 0 wrong and 16 read in all 20 runs, extracted column | met |
+| Screen in 50 mismatch samples at fast | 0 wrong flags | 0 in 48 samples at 25 C, where samples 19 and 27 stop on timestep too small; 0 in 29 and 1 to 4 wrong flags in 21 of 50 samples at 125 C | open: column leakage spread |
+| Power at 200 MHz, alternating writes and reads | 1.0 mW at most | 0.339 mW (tt), extracted column | met |
+| Whole circuit at tt: checkerboard, then the screen | 0 errors of 512 bits or more, 0 wrong of 16 flags | 0 of 512 bits, 0 of 16 flags, 16 flags read, extracted column | met |
+| Drawn read column, DRC and LVS | 0 violations, a match | 0 violations, LVS match; the project's own LU.b and wide-metal script finds 0 violations | met (`signoff/read_column.toml` ends SIGNOFF PASS) |
+| Read access, `signoff/read_column.toml` | 3.0 ns at most (stretch 2.0 ns) | 0.454 to 1.237 ns (worst slow, -40 C), extracted column | met |
 | Model against transistors, sequencer, flow | | not built yet | open |
 
-The sensor bench also prints the mirror ratio (0.0998 to 0.1005 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (0.97 nA at fast, 125 C, over the 0.5 nA budget of the switches and carried in the screen's error budget). With the sensor as its source, the StrongARM's input-referred noise is 0.35 to 0.46 mV rms over the ten corner and temperature pairs, inside the 0.5 mV budget (0.442 mV at ss, 25 C and 0.459 mV at ss, 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI), since ngspice has no periodic noise analysis. The kick bench moves SOUT by +0.58 mV at the latch's decision and 1.48 mV at most during the strobe at tt, 25 C (+1.44 and +1.46 mV at fast, 125 C), and 1.76 mV at most over the ten pairs (design notes, "Benches of the present sensor"). The screen is specified from 25 to 125 C. At -40 C the sensor's slope falls to 32.7 mV per doubling and its settling grows to 280 us (design notes, "Crossings").
+The sensor bench also prints the mirror ratio (0.1005 to 0.1010 over the corners) and the off leakage of the mirror and the 16 switches into SBUS (1.01 nA at fast, 125 C, over the 0.5 nA budget of the switches and carried in the screen's error budget). With the sensor as its source, the StrongARM's input-referred noise is 0.35 to 0.46 mV rms over the ten corner and temperature pairs, inside the 0.5 mV budget (0.459 mV at ss, 125 C), an estimate from `.noise` (`benches/strongarm_noise.sp`, not part of CI, schematic), since ngspice has no periodic noise analysis. The kick bench moves SOUT by 1.76 mV at most over the ten pairs during a strobe, and the previous decision moves the latch's toggle point by 0.22 to 0.28 mV in four mismatch samples at fast, 125 C (both from the schematic column, before the macro benches took the drawn one; design notes, "StrongARM latch"). The screen is specified from 25 to 125 C. At -40 C the sensor's slope falls to 32.7 mV per doubling and its settling grows to 280 us (design notes, "Crossings", before the latch and the drawn column).
 
 ## Commands
 
