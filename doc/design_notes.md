@@ -591,6 +591,8 @@ Sample 6 now runs through. The wrong flags at 125 C come from the column spread 
 
 The CI run of 7b1f899, with the new corners and the 10-strobe search, finished 99 of the 100 mismatch runs. Fast, 125 C sample 21 stopped at 0.480597 ms, 17 ns after the sixth strobe of the search on column 0 began, inside the 2 ns corners ("trouble with node stb"). The corners therefore shorten the steps enough for most runs but do not remove the NaN, and its element is still not named. The run is voided by signoff and the row stays in the pending list.
 
+The CI run of a924177, with the redesigned latch, the 55-device mirror and the drawn column, had no stop at 125 C. At 25 C samples 19 and 27 stopped 11 ns after the last search strobe on column 0 began (0.560591 ms) and 6 ns after the strobe of column 0 began (0.660666 ms), both inside the 2 ns corners while the latch decides. The stops therefore move with the circuit and the mismatch draws, as before, and the element that returns the NaN is still not named.
+
 ## Defect on every column
 
 The defect sources once picked their column with `==` between the substituted parameter and a typed number, which ngspice 45 parses to different doubles for some columns (3, 6, 7 and 15), so a defect there never flowed. They now compare with a tolerance, and the procedure reads the defect current at its column's strobe, prints it as `defect_na` and counts 16 wrong flags when it is under 90 % of `idef`. The screen bench run with the defect on each of the 16 columns at fs, 125 C (`signoff sim ... screen --corner fs --at temp=125 --at defect_column=0,...,15`, schematic, before the bench moved to KLU) reads 16 nA at the defect's column and no wrong flag in every run, at 2,974 to 3,103 timepoints and 253 to 287 s each.
