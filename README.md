@@ -60,7 +60,7 @@ The tests (the Python measurements, on synthetic waveforms with known answers):
 
     make test
 
-Other targets are `make corners CORNER=slow TEMP=-40`, `make screen CORNER=fast TEMP=125 IDEF=16n COLUMN=3` (adds the defect to one column, column 9 unless COLUMN is given, at the given corner, and prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout` draws the read column into `build/layout/read_column.gds` and runs the kit's DRC deck on it, `make extract` writes the extracted column to `build/extracted/read_column.spice`, and `make rules` measures LU.b and the wide-metal spacing rules on the drawn column with the project's own script. `make model-check` stops with an error until the model exists. A wrong corner name, temperature, current or column stops with an error before any simulation. `make spread-study` reruns the column leakage study of the design notes (about 10 minutes on two cores, outside CI).
+Other targets are `make corners CORNER=slow TEMP=-40`, `make screen CORNER=fast TEMP=125 IDEF=16n COLUMN=3` (adds the defect to one column, column 9 unless COLUMN is given, at the given corner, and prints the 16 flags as `flag_0` to `flag_15`) and `make netlist`. `make layout` draws the read column into `build/layout/read_column.gds` and runs the kit's DRC deck on it, `make extract` writes the extracted column to `build/extracted/read_column.spice`, and `make rules` measures LU.b and the wide-metal spacing rules on the drawn column with the project's own script. `make model-check` stops with an error until the model exists. A wrong corner name, temperature, current or column stops with an error before any simulation. `make spread-study` reruns the column leakage study of the design notes (about 10 minutes on two cores, outside CI). `make bias-study` reruns the study decks of the second bitline-bias proposal (outside CI). Its copy of the screen bench still names the array's nodes hierarchically, so it no longer runs on the stimulus of the drawn column.
 
 ## Sign-off
 
