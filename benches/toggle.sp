@@ -84,16 +84,17 @@ set sout_v = $&sout_v
 * every search vector lives in the const plot, since each strobe pair is its own transient
 setplot const
 
-* binary search of the probe over 32 mV around sout, 10 strobes each
+* binary search of the probe over 64 mV around sout, 11 strobes each
 let thresholds = vector(2)
+let outside = 0
 let previous = 0
 while previous < 2
-  let low = $level - 16m
-  let high = $level + 16m
+  let low = $level - 32m
+  let high = $level + 32m
   let first_level = $level - 30m + previous*60m
   alter vfirst dc = $&first_level
   let step = 0
-  while step < 10
+  while step < 11
     let middle = (low + high)/2
     alter vprobe dc = $&middle
     tran 5p 135n 0 20p
@@ -109,6 +110,11 @@ while previous < 2
     let step = step + 1
   end
   let thresholds[previous] = ((low + high)/2 - $level)*1e3
+
+  * the first strobe sits 30 mV from sout, so a toggle point beyond 28 mV is not bracketed
+  if abs(thresholds[previous]) > 28
+    let outside = outside + 1
+  end
   let previous = previous + 1
 end
 
@@ -118,6 +124,10 @@ let difference_mv = after_one_mv - after_zero_mv
 let difference_na = difference_mv/$mv_per_na
 let sout_v = $sout_v
 let mv_per_na = $mv_per_na
-print sout_v mv_per_na after_one_mv after_zero_mv difference_mv difference_na
+if outside > 0
+  echo "toggle point outside the search window: $&after_one_mv and $&after_zero_mv mV from sout"
+else
+  print sout_v mv_per_na after_one_mv after_zero_mv difference_mv difference_na
+end
 .endc
 .end

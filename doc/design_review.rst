@@ -225,8 +225,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 43
      - The toggle bench reads 0.0 mV where the latch's offset lies outside its 32 mV window. At fast, 125 C, mismatch sample 1, with a sink of 12.4 or 28.9 nA plus 8 nA in place of the column, both searches end at -15.98 mV. A 128 mV window puts the toggle point at -18.6 to -19.3 mV and the move at 0.50 and 0.56 mV.
      - moderate
-     - Not fixed. Centre the window with a coarse search first, and fail a result within one step of either edge. The redesigned latch's toggle points in samples 1 to 4 lie at -4.3 to +2.3 mV, well inside the window, so its 0.22 to 0.28 mV moves stand.
-     - The toggle bench in 20 or more samples at the proposal's SOUT level.
+     - Fixed in the bench. It searches 64 mV around SOUT in 11 probes and prints no figure when a toggle point lies more than 28 mV from SOUT, where its first strobes at 30 mV no longer bracket it. The redesigned latch's toggle points in samples 1 to 4 lay at -4.3 to +2.3 mV, inside the first window as well, so its 0.22 to 0.28 mV moves stand. Rerun with the wider window: 0.19 mV at tt, 25 C and 0.16 and 0.19 mV in samples 1 and 2 at fast, 125 C.
+     - The toggle bench (design notes, "Benches of the present sensor"); 20 or more samples at the proposal's SOUT level are not run.
    * - 44
      - Second proposal: the calibration mirror misses the 3 % ratio budget at the search level. With SBUS at 215 to 315 mV, 20 samples at fast, 125 C give ratios 3.6 % low to 0.1 % high (the 165-device mirror 4.4 % low). The share of the low level and that of plain mismatch were not separated.
      - moderate

@@ -443,7 +443,7 @@ The sensor bench at the crossing corners (`signoff sim signoff/akeleakscreen.tom
 
 The planted fault draws the tuning diode MNTA and MNTB at 20 um instead of 2 um (`tests/cases/tuning_width.patch`). On a patched copy the sensor bench gave 36.0 mV per doubling at fast, 125 C, against 64.7 mV without it, so the slope row catches it there. The other nine pairs stayed between 41.8 and 58.5 mV.
 
-The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9.5 minutes a run) holds one column with 80 nA into ICAL and searches the VTH at which the latch toggles, twice, each probe strobe following a strobe that decided 1 or 0. Each probe pair is its own transient from the operating point, with ten probes over 32 mV (31 uV resolution). Thresholds are given as VTH minus SOUT at the toggle, and their difference is converted to current with the sensor's local transimpedance, from the operating points at 80 and 90 nA into ICAL. Figures are from the present latch (schematic), with the earlier latch's difference in the last column.
+The toggle bench (`signoff sim benches/studies.toml toggle`, outside CI, about 9.5 minutes a run) holds one column with 80 nA into ICAL and searches the VTH at which the latch toggles, twice, each probe strobe following a strobe that decided 1 or 0. Each probe pair is its own transient from the operating point, with ten probes over 32 mV (31 uV resolution) when the table below was made. Thresholds are given as VTH minus SOUT at the toggle, and their difference is converted to current with the sensor's local transimpedance, from the operating points at 80 and 90 nA into ICAL. Figures are from the present latch (schematic), with the earlier latch's difference in the last column.
 
 | Corner | SOUT | Transimpedance | After a 1 | After a 0 | Difference | Earlier latch |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -459,6 +459,8 @@ The same bench in four mismatch samples at fast, 125 C (`signoff sim benches/stu
 | 4 | 0.447 V | 2.51 mV/nA | -0.02 mV | -0.27 mV | 0.25 mV, 0.099 nA | 0.25 mV |
 
 The latch's own offset is common to every column and drops out of the relative threshold. The difference between opposite previous decisions does not, and it stays under 0.4 mV in the five runs, with one sigma of 0.026 mV over the four samples against 2.38 mV for the earlier latch, below the 1 mV or so that the screen's error budget asks for. The bench was not rerun at fast, 125 C without mismatch, where the earlier latch gave 0.13 mV. Part of it comes from the bench. The tester moves VTH by 30 mV to the probe level 54 ns before the probe strobe, and through 10 kohm and 1 pF VTH still stands about 0.14 mV short of the probe level, on the side of the first level. That alone makes a difference of about +0.3 mV, the sign that every run shows. The screen moves VTH microseconds before a strobe and has no such term.
+
+The bench first searched 32 mV around SOUT, and a review of the second bitline-bias proposal found it reading 0.0 mV where the latch's offset lay outside that window (sample 1 at fast, 125 C with an ideal sink in place of the column, toggle point near -19 mV, earlier latch). It now searches 64 mV in 11 probes (the same 31 uV) and prints no figure when either toggle point lies more than 28 mV from SOUT, since its first strobes sit 30 mV away. Rerun with the wider window on the present design (55-device mirror, so the mismatch draws differ from the table above), it gives 0.45 and 0.27 mV after a 1 and a 0 at tt, 25 C, a difference of 0.19 mV, and at fast, 125 C samples 1 and 2 toggle at -2.80 and -2.98 mV (SOUT 0.409 V) and -7.30 and -7.45 mV (SOUT 0.439 V), differences of 0.19 and 0.16 mV, 0.070 and 0.058 nA (`signoff sim benches/studies.toml toggle --corner tt`, and `--corner fast --at temp=125 --samples 2`, schematic column). The tt difference moved from 0.38 to 0.19 mV with the probe sequence alone, which is of the size of the bench's own term above.
 
 The noise bench runs from the same configuration (`signoff sim benches/studies.toml strongarm_noise --corner C --at temp=T`).
 
