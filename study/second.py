@@ -6,14 +6,14 @@ the sensor side from one frontend run at the same corner (sbus level and sout ag
 """
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from spread import StudyError, read_log
+
 COLUMNS = 16
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SWEEP = [2, 4, 8, 12.7, 16, 28.7, 32, 64]
 SWEEP_LABELS = ["2", "4", "8", "127", "16", "287", "32", "64"]
 
@@ -26,19 +26,6 @@ MIRROR_SIGMA = 0.01
 AGREE_NA = (4.0, 8.0)
 DRAWS = 20000
 SEED = 20
-
-
-class StudyError(Exception):
-    pass
-
-
-def read_log(path):
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
 
 
 def read_levels(folder):

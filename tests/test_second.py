@@ -1,11 +1,14 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# second.py takes its log reader from spread.py beside it, as it does when run as a script
+sys.path.insert(0, str(ROOT / "study"))
 SPEC = importlib.util.spec_from_file_location("second", ROOT / "study" / "second.py")
 second = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(second)
