@@ -652,21 +652,21 @@ Measured on the first 0.3 ms of a screen run at tt, 25 C with the new mirror (`r
 
 ## CPU by bench
 
-One run on one core, every macro bench on the extracted column, from the CI run of a924177 (`.ci/run` on a clean clone, empty HOME, 8 cores, 22:26:33 to 00:03:04 UTC). For its first 35 minutes a review of the second bitline-bias proposal ran up to two simulations beside it, so the first screen runs are somewhat slow (the corner run at tt, 25 C took 339 s against 233 to 300 s for most). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores.
+One run on one core, every macro bench on the extracted column, from the CI run of 7b26500 (`.ci/run` on a clean clone, empty HOME, 8 cores, nothing else running, 06:07:52 to 07:50:09 UTC on 2026-12-27). The circuits and benches are those of a924177, whose CI run the right-hand column gives. The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores.
 
-| Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes |
-| --- | --- | --- | --- | --- |
-| hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s | two DC sweeps of 2 mV | 2 |
-| sensor | 10 | 5 to 10 s | | 1 |
-| read | 10 | 77 to 98 s on KLU | | 14 |
-| checkerboard | 5 | 812 to 872 s on KLU and Gear with a 10 ns maximum step | not printed | 70 |
-| power | 1 | 210 s, stopped at 83.7 ns on the trapezoidal rule (see "Power bench on the drawn column") | | 4 |
-| screen | 120 | 233 to 339 s CPU on KLU in the 118 runs that finished; the two stopped runs 157 and 166 s | 4,707 to 4,980 in the runs that finished | 526 |
-| typical | 1 | 857 s CPU on KLU with a 1e12 ohm shunt | 10,973 | 14 |
-| faults of the macro | tuning width (sensor, 10 runs) and read wordline driver (read, 10 runs) | 158 s wall | | about 12 |
-| read, extracted column (`signoff/read_column.toml`) | 10 | 50 to 65 s | | 10 |
+| Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes | Core-minutes, a924177 |
+| --- | --- | --- | --- | --- | --- |
+| typical | 1 | 1,250 s CPU on KLU with a 1e12 ohm shunt | 10,973 | 21 | 14 |
+| hold | 500 (10 corner and temperature pairs, 50 samples each) | under 1 s | two DC sweeps of 2 mV | 5 | 2 |
+| sensor | 10 | 6 to 10 s | | 1 | 1 |
+| read | 10 | 60 to 81 s on KLU | | 12 | 14 |
+| checkerboard | 5 | 962 to 1,047 s on KLU and Gear with a 10 ns maximum step | not printed | 84 | 70 |
+| power | 1 | 333 s on Gear | | 6 | 4 |
+| screen | 120 | 251 to 416 s CPU on KLU in the 118 runs that finished; the two stopped runs 190 and 213 s | 4,707 to 4,980 in the runs that finished | 610 | 526 |
+| faults of the macro | tuning width (sensor, 10 runs) and read wordline driver (read, 10 runs) | 202 s wall | | about 13 | about 12 |
+| read, extracted column (`signoff/read_column.toml`) | 10 | 59 to 84 s | | 12 | 10 |
 
-The whole `.ci/run` took 97 minutes on 8 cores, of which `signoff run` took 5,778 s of wall time and 38,420 s of user and 105 s of system CPU (642 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 82 % of it. Against the CI run of 7b1f899 (626 core-minutes) the screen grew by 17 core-minutes, because the redesigned latch costs about 15 % more CPU a run and the shorter calibration mirror saves about 7 %, and the checkerboard and read by 10 with the drawn column. The typical run started at 23:44:12, 77 minutes into the signoff run.
+The whole `.ci/run` took 6,137 s (102 minutes) on 8 cores, of which `signoff run` took 6,119 s of wall time and 45,170 s of user and 127 s of system CPU (755 core-minutes), against the 240 that the budget allows. The screen's 120 runs are 81 % of it. The screen and typical runs took the same timepoints as in the CI run of a924177, and the same two 25 C mismatch samples (19 and 27) stopped, which points to the machine's speed on the day for the 18 % more CPU. The limits file now lists the typical row first, and the typical run started 17 s into the signoff run instead of 77 minutes in. With seven other runs beside it for its whole length it took 1,250 s of CPU, over the 20 minutes that a single run may take, against 857 s when it started after the screen runs in the CI run of a924177.
 
 ## Own layout rule script
 
