@@ -652,7 +652,7 @@ Measured on the first 0.3 ms of a screen run at tt, 25 C with the new mirror (`r
 
 ## CPU by bench
 
-One run on one core, every macro bench on the extracted column, from the CI run of 7b26500 (`.ci/run` on a clean clone, empty HOME, 8 cores, nothing else running, 06:07:52 to 07:50:09 UTC on 2026-12-27). The circuits and benches are those of a924177, whose CI run the right-hand column gives. The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores.
+One run on one core, every macro bench on the extracted column, from the CI run of 7b26500 (`.ci/run` on a clean clone, empty HOME, 8 cores, nothing else running, 06:07:52 to 07:50:09 UTC on 2026-12-27). The circuits and benches are those of a924177, whose CI run the right-hand column gives, except that the power bench now runs on Gear (in that run it stopped at 83.7 ns on the trapezoidal rule). The screen and typical CPU and timepoints are the figures that ngspice printed in each run's log (analysis time, accepted timepoints). The other benches print no timing, so their time a run is the span of the file times of each run folder, with eight runs at once on eight cores.
 
 | Bench | Runs in `signoff run` | Time a run | Timepoints | Core-minutes | Core-minutes, a924177 |
 | --- | --- | --- | --- | --- | --- |
